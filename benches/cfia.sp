@@ -5,6 +5,9 @@
 * 10 us chopper periods after settling from the held operating point), with the phases from chopdrv;
 * dead_*_ns and overlap_*_ns: PA/PB dead time and QA/QB overlap at the A -> B and B -> A swaps.
 
+.include cells/outbuf.spice
+.include cells/chopdrv.spice
+
 * ---- supply, bias currents, inputs ----
 vsup vsupn 0 {vdd}
 rsup vsupn vdd 1
