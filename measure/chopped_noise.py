@@ -14,6 +14,9 @@ Prints, as 'name = number':
   irn_cell_pa   the chopped estimate with the model cell on IN (phase A)
   rf_noise_ratio      R_f alone, its noise restored: measured noise current over sqrt(4kT/R_f)
   rf_kit_noise_ratio  the same for the kit's res_xhigh_po alone (ngspice drops its body's noise)
+  share_BLOCK_pa      each block's share of irn_pa in the worse phase (root sum of squares of its devices'
+                      chopped-estimate shares; BLOCK is the instance under the channel's core without its
+                      leading x, rf for R_f's restored noise, bench for the bench's own sources)
 Exits non-zero, printing no figure, when a file or line it needs is missing or garbled.
 """
 import argparse
@@ -106,7 +109,8 @@ def estimate(columns, chopped, kept, fchop, fold=FOLD):
 
 def shares(columns, chopped, kept, fchop, fold=FOLD, top=12):
     """The largest contributors, [(device, A rms over the band)], largest first, each device's 1/f chopped
-    where it sits between the choppers; a device is counted where ngspice wrote its 1/f part."""
+    where it sits between the choppers; a device is counted where ngspice wrote its 1/f part.
+    top=None gives every device."""
     freq, gain_sq = _referred(columns)
     found = []
     for device, flicker in flicker_parts(columns).items():
@@ -119,7 +123,26 @@ def shares(columns, chopped, kept, fchop, fold=FOLD, top=12):
             left = residual(freq, flicker_in, fchop, fold)
             density_in = [d - v + left for d, v in zip(density_in, flicker_in)]
         found.append((device, math.sqrt(integrate(freq, density_in))))
-    return sorted(found, key=lambda pair: -pair[1])[:top]
+    found.sort(key=lambda pair: -pair[1])
+    return found if top is None else found[:top]
+
+
+def block_of(device):
+    """The channel block that a device belongs to: the instance under the channel's core (xcore.xcfia ->
+    cfia); R_f's restored noise resistor (rnz) is rf; anything else is the bench's own."""
+    if device in ("rnz", "r.rnz"):
+        return "rf"
+    found = re.search(r"\.xcore\.x([^.]+)\.", device)
+    return found.group(1) if found else "bench"
+
+
+def block_shares(columns, chopped, kept, fchop, fold=FOLD):
+    """{block: A rms over the band}: the root sum of squares of its devices' shares (chopped estimate)."""
+    power = {}
+    for device, amps in shares(columns, chopped, kept, fchop, fold, top=None):
+        block = block_of(device)
+        power[block] = power.get(block, 0.0) + amps * amps
+    return {block: math.sqrt(total) for block, total in power.items()}
 
 
 def logged(text, name):
@@ -161,6 +184,8 @@ def main(argv=None):
         results = {phase: estimate(read[f"noise_{phase}"], args.chopped, args.kept, args.fchop) for phase in ("a", "b")}
         cell = estimate(read["noise_cell"], args.chopped, args.kept, args.fchop)
         largest = shares(read["noise_a"], args.chopped, args.kept, args.fchop)
+        worse = max(("a", "b"), key=lambda phase: results[phase][1])
+        blocks = block_shares(read[f"noise_{worse}"], args.chopped, args.kept, args.fchop)
     except (OSError, KeyError, ValueError) as error:
         print(f"chopped_noise: {error}", file=sys.stderr)
         return 1
@@ -173,6 +198,8 @@ def main(argv=None):
     print(f"rf_noise_ratio = {ratio:.5g}")
     print(f"rf_kit_noise_ratio = {kit_ratio:.5g}")
     print(f"chopped devices: {len(results['a'][2])}")
+    for block, amps in sorted(blocks.items(), key=lambda pair: -pair[1]):
+        print(f"share_{block}_pa = {amps * 1e12:.4g}")
     for device, amps in largest:
         print(f"share (phase A, chopped estimate): {amps * 1e12:8.3f} pA  {device}")
     return 0

@@ -128,3 +128,45 @@ def test_shares_refuse_a_1_over_f_part_without_its_device():
     columns["onoise.m.xr.xch.xhs.xm9.1overf"] = [1.0 for _ in FREQ]
     with pytest.raises(ValueError):
         chopped_noise.shares(columns, ["xcfia"], [], 1e5)
+
+
+def test_block_shares_add_their_devices_in_power_and_keep_blocks_apart():
+    gain = 2e7
+    a, b, c, r = 1e-15, 2e-15, 5e-15, 3e-15  # input-referred white densities, A/rtHz
+    zero = [0.0 for _ in FREQ]
+    columns = {
+        "frequency": FREQ,
+        "onoise.m.xr.xch.xcore.xcfia.xm1a.msky130_fd_pr__pfet_01v8_lvt": [a * gain for _ in FREQ],
+        "onoise.m.xr.xch.xcore.xcfia.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf": zero,
+        "onoise.m.xr.xch.xcore.xcfia.xmsa.msky130_fd_pr__nfet_01v8": [b * gain for _ in FREQ],
+        "onoise.m.xr.xch.xcore.xcfia.xmsa.msky130_fd_pr__nfet_01v8.1overf": zero,
+        "onoise.m.xr.xch.xcore.xhs.xm1.msky130_fd_pr__pfet_01v8_lvt": [c * gain for _ in FREQ],
+        "onoise.m.xr.xch.xcore.xhs.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf": zero,
+        "onoise_rnz": [r * gain for _ in FREQ],
+        "onoise_rnz_1overf": zero,
+    }
+    total = math.sqrt(a * a + b * b + c * c + r * r)
+    columns["inoise_spectrum"] = [total for _ in FREQ]
+    columns["onoise_spectrum"] = [total * gain for _ in FREQ]
+    band = math.sqrt(1e4 - 1)
+    got = chopped_noise.block_shares(columns, ["xcfia"], [], 1e5)
+    assert set(got) == {"cfia", "hs", "rf"}
+    assert got["cfia"] == pytest.approx(math.hypot(a, b) * band, rel=1e-6)
+    assert got["hs"] == pytest.approx(c * band, rel=1e-6)
+    assert got["rf"] == pytest.approx(r * band, rel=1e-6)
+
+
+def test_block_of_names_the_instance_under_the_core():
+    assert chopped_noise.block_of("m.xr.xch.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8") == "bias"
+    assert chopped_noise.block_of("r.xr.xch.xcore.xhs.xrs1.rbody") == "hs"
+    assert chopped_noise.block_of("rnz") == "rf"
+    assert chopped_noise.block_of("r.xr.rcl") == "bench"
+
+
+def test_main_prints_the_block_shares_of_the_worse_phase(tmp_path, capsys):
+    write_run(tmp_path, 1e-26, 4e-26)
+    assert chopped_noise.main(["--dir", str(tmp_path), "--chopped", "xcfia", "--temp", "27"]) == 0
+    got = figures(capsys.readouterr().out)
+    # these spectra name no block under the channel's core, so every device is the bench's; phase B's
+    # larger 1/f leaves the larger chopped residual, so phase B is the worse
+    assert got["share_bench_pa"] == pytest.approx(got["irn_b_pa"], rel=0.02)
