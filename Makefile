@@ -30,11 +30,10 @@ plots:
 	-$(SIGNOFF) sim signoff/clamp.toml step --corner tt --samples 0
 	$(PYTHON) docs/plots.py
 
-# The crossings of the specification's ranges outside CI: each block's shortest bench (and the channel's loop
-# stability, stab) once at each corner
-# that crossings/crossings.toml adds (slow and cold, fast and hot at the low supply, each at both V_clamp
-# ends; passives against transistors). A sim exits non-zero when a row misses; every corner is still run.
-# The table is recorded by hand in docs/crossings.md, each figure with this command.
+# The crossings of the specification's ranges outside CI: each block's shortest bench, and the channel's
+# loop stability (stab), once at each corner that crossings/crossings.toml adds (slow and cold, fast and hot
+# at the low supply, passives against transistors; each at both V_clamp ends). A sim exits non-zero when a
+# row misses; every corner is still run. docs/crossings.md records the table with this command.
 CROSSINGS := ss_cold_lo,ss_cold_hi,ff_hot_low_lo,ff_hot_low_hi,ff_rhigh_cold_lo,ff_rhigh_cold_hi,ss_rlow_hot_lo,ss_rlow_hot_hi
 crossings:
 	-$(SIGNOFF) sim crossings/crossings.toml hs hsrf cfia vmid startup chopdrv stab --corner $(CROSSINGS) -j 2
