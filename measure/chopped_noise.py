@@ -8,6 +8,9 @@ harmonics; what folds back into the band is counted as white, FOLD * K / f_chop,
 K = max over the band of f * S_1/f(f) referred to the input, and FOLD = 0.85 (the architecture,
 Budgets: Noise). Its white noise stays as it is. Everything is integrated from 1 Hz to 10 kHz.
 
+The devices after a demodulator (--kept, by name, or --kept-net CELL:NET, every MOS of CELL whose drain or
+source is on NET in the run's netlist cells.spice, which holds for an extracted cell too) keep their 1/f.
+
 Prints, as 'name = number':
   irn_raw_pa    worse of phases A and B, as ngspice gives it (choppers held, 1/f unchopped)
   irn_pa        worse of phases A and B, the chopped estimate
@@ -26,10 +29,10 @@ import re
 import sys
 
 try:
-    from measure import rawfile
+    from measure import netlist, rawfile
 except ImportError:  # run as a script from the project's root
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-    from measure import rawfile
+    from measure import netlist, rawfile
 
 BOLTZMANN = 1.380649e-23
 FOLD = 0.85
@@ -167,6 +170,10 @@ def main(argv=None):
     parser.add_argument("--fchop", type=float, default=100e3, help="chopping frequency, Hz")
     parser.add_argument("--chopped", action="append", default=[], help="a part of the name of every chopped device")
     parser.add_argument("--kept", action="append", default=[], help="a part of the name of a device after a demodulator")
+    parser.add_argument("--kept-net", action="append", default=[], metavar="CELL:NET",
+                        help="every MOS of CELL whose drain or source is on NET sits after a demodulator "
+                             "(found in the run's netlist, so it holds for an extracted cell too)")
+    parser.add_argument("--netlist", default=None, help="the run's netlist (default: cells.spice in --dir)")
     parser.add_argument("--temp", type=float, default=None, help="temperature, C (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
     try:
@@ -176,17 +183,28 @@ def main(argv=None):
         if logged(log, "noise_phase_b") != 1:
             raise ValueError("the phase-B run did not hold phase B")
         resistance = logged(log, "rf_meas_mohm") * 1e6
+        kept = list(args.kept)
+        if args.kept_net:
+            by_cell = {}
+            for item in args.kept_net:
+                cell, sep, net = item.partition(":")
+                if not sep or not cell or not net:
+                    raise ValueError(f"--kept-net {item!r} is not CELL:NET")
+                by_cell.setdefault(cell, []).append(net)
+            path = args.netlist or os.path.join(args.dir, "cells.spice")
+            for cell, nets in by_cell.items():
+                kept += [f".{name}." for name in netlist.mos_on_nets(path, cell, nets)]
         read = {name: rawfile.read(os.path.join(args.dir, f"{name}.raw"))
                 for name in ("rfchk", "rfkit", "noise_a", "noise_b", "noise_cell")}
         kelvin = temp + 273.15
         ratio = rf_ratio(read["rfchk"], resistance, kelvin)
         kit_ratio = rf_ratio(read["rfkit"], resistance, kelvin)
-        results = {phase: estimate(read[f"noise_{phase}"], args.chopped, args.kept, args.fchop) for phase in ("a", "b")}
-        cell = estimate(read["noise_cell"], args.chopped, args.kept, args.fchop)
-        largest = shares(read["noise_a"], args.chopped, args.kept, args.fchop)
+        results = {phase: estimate(read[f"noise_{phase}"], args.chopped, kept, args.fchop) for phase in ("a", "b")}
+        cell = estimate(read["noise_cell"], args.chopped, kept, args.fchop)
+        largest = shares(read["noise_a"], args.chopped, kept, args.fchop)
         worse = max(("a", "b"), key=lambda phase: results[phase][1])
-        blocks = block_shares(read[f"noise_{worse}"], args.chopped, args.kept, args.fchop)
-    except (OSError, KeyError, ValueError) as error:
+        blocks = block_shares(read[f"noise_{worse}"], args.chopped, kept, args.fchop)
+    except (OSError, KeyError, ValueError) as error:  # NetlistError and RawError are ValueErrors
         print(f"chopped_noise: {error}", file=sys.stderr)
         return 1
     for phase, (raw, chopped, moved) in results.items():
@@ -197,7 +215,7 @@ def main(argv=None):
     print(f"irn_cell_pa = {cell[1] * 1e12:.5g}")
     print(f"rf_noise_ratio = {ratio:.5g}")
     print(f"rf_kit_noise_ratio = {kit_ratio:.5g}")
-    print(f"chopped devices: {len(results['a'][2])}")
+    print(f"chopped devices: {len(results['a'][2])}; kept after a demodulator: {', '.join(kept) or 'none'}")
     for block, amps in sorted(blocks.items(), key=lambda pair: -pair[1]):
         print(f"share_{block}_pa = {amps * 1e12:.4g}")
     for device, amps in largest:

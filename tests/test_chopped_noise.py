@@ -170,3 +170,26 @@ def test_main_prints_the_block_shares_of_the_worse_phase(tmp_path, capsys):
     # these spectra name no block under the channel's core, so every device is the bench's; phase B's
     # larger 1/f leaves the larger chopped residual, so phase B is the worse
     assert got["share_bench_pa"] == pytest.approx(got["irn_b_pa"], rel=0.02)
+
+
+def test_a_device_found_by_its_net_keeps_its_flicker(tmp_path, capsys):
+    write_run(tmp_path, 1e-26, 1e-26)
+    (tmp_path / "cells.spice").write_text(
+        "* cells\n.subckt cfia a b oc vdd\nXM1 oc a b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n.ends cfia\n")
+    args = ["--dir", str(tmp_path), "--chopped", "xcfia", "--temp", "27"]
+    assert chopped_noise.main(args) == 0
+    moved = figures(capsys.readouterr().out)
+    assert chopped_noise.main(args + ["--kept-net", "cfia:oc"]) == 0
+    kept = figures(capsys.readouterr().out)
+    assert kept["irn_a_pa"] == pytest.approx(kept["irn_raw_a_pa"], rel=1e-9)
+    assert moved["irn_a_pa"] < 0.5 * moved["irn_raw_a_pa"]
+
+
+@pytest.mark.parametrize("item", ["cfia:nowhere", "nocell:oc", "cfia"])
+def test_a_kept_net_that_finds_nothing_fails(tmp_path, capsys, item):
+    write_run(tmp_path, 1e-26, 1e-26)
+    (tmp_path / "cells.spice").write_text(
+        "* cells\n.subckt cfia a b oc vdd\nXM1 oc a b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n.ends cfia\n")
+    args = ["--dir", str(tmp_path), "--chopped", "xcfia", "--temp", "27", "--kept-net", item]
+    assert chopped_noise.main(args) == 1
+    assert " = " not in capsys.readouterr().out
