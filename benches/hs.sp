@@ -6,12 +6,18 @@ hs: headstage op-amp open loop (gain, GBW, noise, CMRR, supply current) and the 
 *   0.5 V bath through 100 Ohm, 1 pF at HS for the CFIA input. Tian's loop-gain probe between
 *   hs_opamp's OUT (hso) and the HS net: VTIAN in series, ITIAN into HS; two .ac runs.
 *   DC path kept (VTIAN is 0 V DC).
+* hs_tailf (the low-pass on the tail's gate PBF) sits beside hs_opamp in both parts, FEN high (filtering).
+* Part C: the filter alone, its PB end held by a quiet source at part A's PB voltage: its resistance
+*   (Re Z at PBF, 10 mHz), its corner (|Z| down 3 dB), and the known answer that its MOS resistor makes
+*   4kT Re(Z) in .noise (tailf_noise_ratio, at 1 Hz; the kit's res_xhigh_po would not, see the signoff notes).
+*   T in kelvin comes from a resistor of value temper + 273.15 carrying 1 A.
 
 * ---- part A: open loop ----
 vsa vdda_s 0 {vdd}
 rsa vdda_s vdda 1
 iiba 0 iba 5u
-xa inp_a inn_a out_a iba vdda 0 hs_opamp
+xa inp_a inn_a out_a iba pba pbfa 0 vdda 0 hs_opamp
+xaf pba pbfa vdda vdda 0 hs_tailf
 vcm inp_a 0 dc {vclamp} ac 0
 vsh out_a fb dc 0
 lsv fb inn_a 1e12
@@ -19,13 +25,22 @@ cin inn_a acn 1
 vin acn 0 dc 0 ac 1
 cla out_a 0 1.5p
 
+* ---- part C: the tail filter alone ----
+vkd kdd 0 {vdd}
+vkpb kpb 0 {vdd-0.6}
+xkf kpb kpbf kdd kdd 0 hs_tailf
+ikf 0 kpbf dc 0 ac 0
+rtk tk 0 r={temper+273.15} noisy=0
+itk 0 tk dc 1
+
 * ---- part B: headstage loop (Tian probe: VTIAN, ITIAN; copy these two lines) ----
 vsb vddh_s 0 {vdd}
 rsb vddh_s vddh 1
 iibh 0 ibh 5u
 vcl vcls 0 {vclamp}
 rcl vcls inp_h 100
-xh inp_h in hso ibh vddh 0 hs_opamp
+xh inp_h in hso ibh pbh pbfh 0 vddh 0 hs_opamp
+xhf pbh pbfh vddh vddh 0 hs_tailf
 vtian hs hso dc 0 ac 1
 itian 0 hs dc 0 ac 0
 xrf hs in 0 hs_rf
@@ -64,8 +79,12 @@ else
 end
 set env = "$&en_nv"
 set fcv = "$&fc_hz"
-save out_a inn_a inp_a hs hso vtian#branch vsa#branch
+save out_a inn_a inp_a hs hso vtian#branch vsa#branch pba pbfa kpbf tk
 op
+let pbop = v(pba)
+set pbv = "$&pbop"
+let tkop = v(tk)
+set tkv = "$&tkop"
 let idd_ua = -i(vsa)*1e6
 let vclamp_op = v(inp_a)
 let hs_dc = v(hs)
@@ -122,6 +141,34 @@ let ahi = db(v(out_a)/(v(inp_a)-v(inn_a)))
 meas ac a0_hi_db find ahi at=1m
 set ahiv = "$&a0_hi_db"
 alter vsh dc = 0
+* part C: the filter's impedance at PBF with its PB end at part A's PB, then its noise at 1 Hz
+alter vkpb dc = $pbv
+alter ikf acmag = 1
+ac dec 20 10m 100k
+let zk = v(kpbf)
+let zre = real(zk)
+let zmag = abs(zk)
+meas ac rk find zre at=10m
+let rk_mohm = rk/1e6
+let rk3 = rk/sqrt(2)
+set rk3v = "$&rk3"
+meas ac fck when zmag=$rk3v fall=1
+meas ac zre1 find zre at=1
+set rkv = "$&rk_mohm"
+set fckv = "$&fck"
+set zre1v = "$&zre1"
+save all
+noise v(kpbf) ikf lin 1 1 1
+* a one-point noise run makes only its spectrum plot, the current one: one point at 1 Hz, anything else
+* gives a failing ratio of 0
+let tailf_noise_ratio = 0
+if length(frequency) eq 1
+  if abs(frequency - 1) lt 1e-6
+    let vnk = onoise_spectrum
+    let tailf_noise_ratio = vnk/sqrt(4*1.380649e-23*$tkv*$zre1v)
+  end
+end
+set knrv = "$&tailf_noise_ratio"
 echo "idd_ua = $iddv"
 echo "a0_db = $a0v"
 echo "gbw_mhz = $gbwv"
@@ -132,5 +179,9 @@ echo "a0_lo_db = $alov"
 echo "a0_hi_db = $ahiv"
 echo "en_nv = $env"
 echo "fc_hz = $fcv"
+echo "tailf_r_mohm = $rkv"
+echo "tailf_fc_hz = $fckv"
+echo "tailf_noise_ratio = $knrv"
+echo "tailf_temp_k = $tkv"
 .endc
 .end

@@ -13,7 +13,7 @@
 *   into VN; once VN is up, MDN holds X at VSS and MS has V_GS = -VN (off).  MDP's bleed is the only
 *   start-up current left once running (four long devices in series, gate on VN).
 * PMOS units: pfet_01v8_lvt 8/2 (V_SG ~ 0.6 V at 2.5 uA leaves headroom at 1.62 V; L = 2 for low lambda).
-.subckt bias IB_HS IB_CFIA IB_BUF IB_VMID VDD VSS
+.subckt bias IB_HS IB_CFIA IB_BUF IB_VMID RST_N FEN NRDY VDD VSS
 * ---- beta multiplier NMOS, 1 : K = 4, separate instances; 40/1 puts 2.5 uA in weak inversion
 XM1  VN  VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XM2A VP  VN NS  VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -62,4 +62,16 @@ XMDP5 XM5 VN XM4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 p
 XMDP6 XM6 VN XM5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDP7 XM7 VN XM6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDP8 X   VN XM7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- ready timer and filter enable
+XMRT T   VP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRS T   X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCT  T   VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XNN1 FB  T   NA  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNN2 NA  RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNP1 FB  T   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNP2 FB  RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIN1 FEN FB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP1 FEN FB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XRN1 NRDY T   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRP1 NRDY T   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.42 ps=2.42
 .ends bias

@@ -16,14 +16,15 @@ xcore IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN OUT VMID VDD VSS HS HS OUT chann
 * The channel joins HSD to HS and OUTD to OUT; the stability bench breaks the loops there.
 .subckt channel_core IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN OUT VMID VDD VSS HSD HS OUTD
 * headstage: INP = VCLAMP, INN = IN, OUT = HS; R_f from HS back to IN, its segments' capacitance on VSS
-xhs   VCLAMP IN HSD IBHS VDD VSS hs_opamp
+xhs   VCLAMP IN HSD IBHS PBHS PBFHS NRDY VDD VSS hs_opamp
+xhsf  PBHS PBFHS FEN VDD VSS hs_tailf
 xrf   HS IN VSS hs_rf
 * instrumentation amplifier and its output stage (OC is the folded cascode's output)
 xcfia HS VCLAMP_S OUT VMID OC PA PAB PB PBB QA QAB QB QBB IBCF VDD VSS cfia
 xbuf  OC OUTD IBBUF VDD VSS outbuf
 * references and phases
 xvmid VMID IBVM VDD VSS vmid
-xbias IBHS IBCF IBBUF IBVM VDD VSS bias
+xbias IBHS IBCF IBBUF IBVM RST_N FEN NRDY VDD VSS bias
 xdrv  CLK_CHOP RST_N CHOP_EN PA PAB PB PBB QA QAB QB QBB VDD VSS chopdrv
 * wire-load estimates between the blocks (about 0.1 fF/um of minimum metal over the routes planned)
 cw_hs   HS   VSS 30f   $ wire-load estimate: headstage output to the CFIA's input chopper, ~200 um
