@@ -13,6 +13,16 @@
 *   into VN; once VN is up, MDN holds X at VSS and MS has V_GS = -VN (off).  MDP's bleed is the only
 *   start-up current left once running (four long devices in series, gate on VN).
 * PMOS units: pfet_01v8_lvt 8/2 (V_SG ~ 0.6 V at 2.5 uA leaves headroom at 1.62 V; L = 2 for low lambda).
+* Ready and filter enable (the design review, RV-8): once the core runs (detector X low), a 20 nA copy of I_P
+*   charges T (3.2 pF MIM); T past the NAND's threshold means ready. NRDY (NOT ready) holds hs_opamp's input
+*   clamp; FEN = ready AND RST_N releases the bypass of the headstage tail's filter (hs_tailf): the filter is
+*   bypassed while the bias is not ready or RST_N is low. The delay has to outlast the headstage's own bias
+*   (5 uA charging its sinks' gates and PB with the filter's ~110 pF, 20-40 us): FEN rises 109 / 164 / 69 us
+*   after the supply is final on a 10 us ramp (tt / slow_cold / fast_hot; startup bench). The first cut (0.8
+*   pF, 33 nA: 15 us) let FEN freeze PBF 82 mV off PB (powerup bench, design notes).
+*   Slow supply ramps: the timer runs from the core's start (VDD ~0.8-1 V), so on a 1 ms ramp FEN and NRDY
+*   rise before the supply is final; see the design notes.
+* Ports: four IB outputs, RST_N in (the channel's pin), FEN and NRDY out (to hs_tailf and hs_opamp).
 .subckt bias IB_HS IB_CFIA IB_BUF IB_VMID RST_N FEN NRDY VDD VSS
 * ---- beta multiplier NMOS, 1 : K = 4, separate instances; 40/1 puts 2.5 uA in weak inversion
 XM1  VN  VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -63,9 +73,12 @@ XMDP6 XM6 VN XM5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 p
 XMDP7 XM7 VN XM6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDP8 X   VN XM7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ---- ready timer and filter enable
+* MRT: 0.42/12 on VP, ~20 nA (1/190 of a unit); MRS (gate X) holds T at VSS while the core is dead
 XMRT T   VP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRS T   X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CT: 3.2 pF MIM
 XCT  T   VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* FEN = T AND RST_N (NAND, inverter); NRDY = NOT T
 XNN1 FB  T   NA  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNN2 NA  RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNP1 FB  T   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

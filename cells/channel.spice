@@ -15,7 +15,9 @@ xcore IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN OUT VMID VDD VSS HS HS OUT chann
 * headstage op-amp's output, beside HS (R_f and the CFIA's input), and OUTD, outbuf's output, beside OUT.
 * The channel joins HSD to HS and OUTD to OUT; the stability bench breaks the loops there.
 .subckt channel_core IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN OUT VMID VDD VSS HSD HS OUTD
-* headstage: INP = VCLAMP, INN = IN, OUT = HS; R_f from HS back to IN, its segments' capacitance on VSS
+* headstage: INP = VCLAMP, INN = IN, OUT = HS; R_f from HS back to IN, its segments' capacitance on VSS;
+* hs_tailf low-passes the tail's gate (PBHS -> PBFHS), bypassed while FEN is low; NRDY holds the op-amp's
+* power-up input clamp
 xhs   VCLAMP IN HSD IBHS PBHS PBFHS NRDY VDD VSS hs_opamp
 xhsf  PBHS PBFHS FEN VDD VSS hs_tailf
 xrf   HS IN VSS hs_rf
@@ -24,6 +26,7 @@ xcfia HS VCLAMP_S OUT VMID OC PA PAB PB PBB QA QAB QB QBB IBCF VDD VSS cfia
 xbuf  OC OUTD IBBUF VDD VSS outbuf
 * references and phases
 xvmid VMID IBVM VDD VSS vmid
+* the bias block's ready timer: FEN = ready AND RST_N, NRDY = NOT ready
 xbias IBHS IBCF IBBUF IBVM RST_N FEN NRDY VDD VSS bias
 xdrv  CLK_CHOP RST_N CHOP_EN PA PAB PB PBB QA QAB QB QBB VDD VSS chopdrv
 * wire-load estimates between the blocks (about 0.1 fF/um of minimum metal over the routes planned)
@@ -36,6 +39,11 @@ cw_ib1  IBHS VSS 20f   $ wire-load estimate: bias lines, ~150 um each
 cw_ib2  IBCF VSS 20f   $ wire-load estimate
 cw_ib3  IBBUF VSS 20f  $ wire-load estimate
 cw_ib4  IBVM VSS 20f   $ wire-load estimate
+cw_fen  FEN  VSS 20f   $ wire-load estimate: bias block to the tail filter's switch, ~150 um
+cw_nrdy NRDY VSS 20f   $ wire-load estimate: bias block to the headstage's input clamp, ~150 um
+cw_rst  RST_N VSS 20f  $ wire-load estimate: RST_N pin to the bias block, ~150 um
+cw_pbhs PBHS VSS 5f    $ wire-load estimate: headstage PB diode to its tail filter, ~50 um
+cw_pbfh PBFHS VSS 5f   $ wire-load estimate: tail filter to the tail's gate, ~50 um
 cw_pa   PA   VSS 20f   $ wire-load estimate: phase lines to the CFIA's switches, ~150 um each
 cw_pab  PAB  VSS 20f   $ wire-load estimate
 cw_pb   PB   VSS 20f   $ wire-load estimate

@@ -1,5 +1,32 @@
-* hs_tailf: low-pass between hs_opamp's PMOS bias diode PB and its tail's gate PBF (sizes in the notes)
+* hs_tailf: low-pass between hs_opamp's PMOS bias diode PB and its tail's gate PBF, with a bypass.
+* Why (the design review, RV-2): the tail current's fractional noise (the bias block's reference, the IB
+*   mirror, the PB diode) moved TAIL by dI_T/(2 gm1), and the pair's ~20 pF of gate capacitance at INN turned
+*   that into input current rising with f: 3.5 pA of the channel's 6.46 pA at fast_hot. Filtered here, the
+*   bias block and this cell give 0.22 and 0.29 pA there (noise bench, chopped estimate, schematic).
+* R: 30 pfet_01v8_lvt 0.42/20 in series, gates on VSS: each in triode at V_DS ~ 0 (the filter carries no DC
+*   current), 18.4 / 32.8 / 103 MOhm in all (fast_hot / tt / slow_cold; hs bench, part C). A MOS because
+*   res_high_po would need ~60,000 squares and res_xhigh_po makes no noise in ngspice's .noise; the MOS's
+*   thermal noise is there, at 0.91-0.93 of 4kT Re(Z) (the kit's BSIM4 noise model at V_DS = 0; the hs
+*   bench's known answer). Their n-well is on PB, not VDD: with it on VDD every one of the 60 junctions was
+*   reverse biased by V_SG and ngspice's gmin across each fed ~1.5 pA into the chain; at slow_cold that put
+*   PBF 2.2 mV above PB (tail current -2.5 %) and the hs CMRR fell from 81.8 to 72.5 dB. On PB, every
+*   junction sits at the chain's own few-uV drop.
+* C (PBF to VDD, so the tail's V_SG ignores supply movement): two pfet_01v8_lvt 400/20 as MOS capacitors
+*   (4.4-5.0 fF/um^2 at the tail's V_SG, 70-80 pF), four 60 x 60 MIM above them (29 pF), and the tail's own
+*   gate: 106-110 pF seen at PBF. Corner 79 / 45 / 14.5 Hz, time constant 2.0 / 3.5 / 11 ms.
+* Noise of R above the corner: its current sqrt(4kT/R) into C moves PBF by sqrt(4kT/R)/(w C); the tail's
+*   fraction by (gm/I)_T times that; TAIL by the fraction over (gm/I)_1; the input current by w C_gg times
+*   TAIL: white, i = C_gg (gm/I)_T/(gm/I)_1 sqrt(4kT/R)/C, and over B = 10 kHz (f_c << B)
+*   I_rms = C_gg (gm/I)_T/(gm/I)_1 sqrt(8 pi kT B f_c / C). At fast_hot (C_gg 23 pF, (gm/I)_T 9, (gm/I)_1
+*   14, f_c 79 Hz, C 110 pF) that is 0.35 pA, against 0.29 pA from the noise bench (0.31 with the model's
+*   thermal noise restored to 4kT/R).
+* Memory (RV-8): a 160 mV clamp step lifts TAIL; the tail's C_gd kicks PBF by 28-40 uV, which decays with the
+*   time constant: 0.09-0.12 pA of the clamp step's reading (stepmem bench).
+* Bypass XSW (pfet_01v8_lvt 4/0.5, in the PB well): on while FEN is low, that is while the bias block's ready
+*   timer runs or RST_N is low; PBF then follows PB in about 1 us instead of 2-11 ms. FEN's rising edge
+*   leaves PBF within 0.1 mV of PB (powerup bench).
 .subckt hs_tailf PB PBF FEN VDD VSS
+* R: 30 x 0.42/20, gates on VSS, n-well on PB
 XR1   PB   VSS r1   PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XR2   r1   VSS r2   PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XR3   r2   VSS r3   PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
@@ -30,7 +57,9 @@ XR27  r26  VSS r27  PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 
 XR28  r27  VSS r28  PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XR29  r28  VSS r29  PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XR30  r29  VSS PBF  PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+* bypass, on while FEN is low
 XSW  PB  FEN PBF PB  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* C: MOS capacitors (gate PBF; source, drain and well VDD) and MIM above them
 XCP1 VDD PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=20 ad=116 as=116 pd=800.58 ps=800.58 nf=1
 XCP2 VDD PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=20 ad=116 as=116 pd=800.58 ps=800.58 nf=1
 XCM1 PBF VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
