@@ -8,12 +8,12 @@
 * (125 uV at OUT) of that value. "VDD reaching 1.62 V" is the source side crossing 1.619 V (at slow_cold
 * 1.62 V is the final value itself). The filter on the headstage tail's gate is bypassed until the bias
 * block raises FEN; its memory, left from the bypass's release, decays with the filter's time constant.
-* powerup_drift_pa: the change of the reading from the window 34.9-35 ms to the last one (5 ms, about half
+* powerup_drift_pa: the change of the reading from the window 33.9-34 ms to the last one (6 ms, about half
 * the filter's slowest time constant, apart), which shows that the value called final has settled; above
 * 0.1 pA it makes powerup_us a failing value (99999).
 * fen_us: time from VDD reaching 1.62 V until FEN rises (bypass released).
 * in_dev_mv: the electrode's largest departure from V_clamp from then on (what a patched cell would see).
-* The same follows for a 1 ms ramp, run to 60 ms (final window 59.9-60 ms, drift window 54.9-55 ms):
+* The same follows for a 1 ms ramp, run to 60 ms (final window 59.9-60 ms, drift window 53.9-54 ms):
 * powerup_slow_us, fen_slow_us, in_dev_slow_mv, powerup_slow_drift_pa. These are reported, with no limit:
 * the bias block's ready timer runs from the core's start, so on a slow ramp FEN rises (and the input clamp
 * lets go) before the supply is final, and the bias current still moves with the supply afterwards.
@@ -41,7 +41,7 @@ save v(out) v(vmid) v(vcl) v(sup) v(vdd) v(xch.xcore.fen) v(xch.hs) v(in) v(xch.
 tran 0.1u 40m 0 5u
 let rd = v(out) - v(vmid)
 meas tran rfin avg rd from=39.9m to=40m
-meas tran rlate avg rd from=34.9m to=35m
+meas tran rlate avg rd from=33.9m to=34m
 meas tran t162 when v(sup)=1.619 rise=1
 let fv = (v(xch.xcore.fen) gt 0.5*v(vdd))*(v(vdd) gt 1.0)
 let tfen = vecmin(time + 1 - fv)
@@ -67,7 +67,7 @@ reset
 tran 0.1u 60m 0 5u
 let rd = v(out) - v(vmid)
 meas tran rfin_s avg rd from=59.9m to=60m
-meas tran rlate_s avg rd from=54.9m to=55m
+meas tran rlate_s avg rd from=53.9m to=54m
 meas tran t162_s when v(sup)=1.619 rise=1
 let fv = (v(xch.xcore.fen) gt 0.5*v(vdd))*(v(vdd) gt 1.0)
 let tfen = vecmin(time + 1 - fv)

@@ -1,8 +1,8 @@
 * stepmem: the memory that the tail filter (hs_tailf) leaves after a 160 mV clamp step, choppers held
 * The clamp step of the step bench (0.42 V to 0.58 V on both V_clamp paths, 1 us edge at 42 us, no cell
 * current), with CHOP_EN low and CLK_CHOP held low (phase A held; a continuous circuit, so the run can be
-* long and cheap), for 40 ms: about 3.6 filter time constants at slow_cold (the longest, ~11 ms) and more
-* at the other corners. The step lifts TAIL by 0.16 V; the tail devices' C_gd kicks the filtered gate PBF,
+* long and cheap), for 40 ms: about 3.3 filter time constants at slow_cold (the longest, ~12 ms) and 8 and
+* 13 at tt and fast_hot. The step lifts TAIL by 0.16 V; the tail devices' C_gd kicks the filtered gate PBF,
 * the kick decays with the filter's time constant, and while it decays TAIL drifts and the pair's gate
 * capacitance turns the drift into a current into IN.
 * Sources as the rig's (benches/rig.spice) but with the clock held: V_clamp into VCLAMP and VCLAMP_S through
@@ -12,7 +12,7 @@
 * Figures (reading = OUT - VMID, each window 100 us):
 *   step_mem_pa    |reading over 162-182 us (the step row's read window) - reading over 39.9-40 ms| / 25 MOhm:
 *                  the part of the clamp_step row's reading that is filter memory still decaying
-*   step_late_pa   |reading over 34.9-35 ms - reading over 39.9-40 ms| / 25 MOhm, windows 5 ms apart (about
+*   step_late_pa   |reading over 33.9-34 ms - reading over 39.9-40 ms| / 25 MOhm, windows 6 ms apart (about
 *                  half the longest time constant): the final window has settled; step_mem_pa is made a
 *                  failing value (999) if this exceeds 0.1 pA
 *   mem_N_pa       reading at N ms after the step less the final reading, to show the decay (notes)
@@ -44,7 +44,7 @@ meas tran r_1ms avg rd from=1.0m to=1.1m
 meas tran r_3ms avg rd from=3.0m to=3.1m
 meas tran r_10ms avg rd from=10.0m to=10.1m
 meas tran r_20ms avg rd from=20.0m to=20.1m
-meas tran r_late avg rd from=34.9m to=35m
+meas tran r_late avg rd from=33.9m to=34m
 meas tran r_fin avg rd from=39.9m to=40m
 meas tran kick_pbf find v(xch.xcore.pbfhs) at=182u
 meas tran pb_row find v(xch.xcore.pbhs) at=182u

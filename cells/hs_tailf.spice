@@ -3,6 +3,8 @@
 *   mirror, the PB diode) moved TAIL by dI_T/(2 gm1), and the pair's ~20 pF of gate capacitance at INN turned
 *   that into input current rising with f: 3.5 pA of the channel's 6.46 pA at fast_hot. Filtered here, the
 *   bias block and this cell give 0.22 and 0.29 pA there (noise bench, chopped estimate, schematic).
+* The formula in the noise paragraph below reads I_rms = C_gg (gm/I)_T/(gm/I)_1 sqrt(8 pi kT B f_c/C) at a
+*   fixed corner f_c: the review's 0.3 pA x sqrt(100 pF/C).
 * R: 30 pfet_01v8_lvt 0.42/20 in series, gates on VSS: each in triode at V_DS ~ 0 (the filter carries no DC
 *   current), 18.4 / 32.8 / 103 MOhm in all (fast_hot / tt / slow_cold; hs bench, part C). A MOS because
 *   res_high_po would need ~60,000 squares and res_xhigh_po makes no noise in ngspice's .noise; the MOS's
@@ -12,19 +14,20 @@
 *   PBF 2.2 mV above PB (tail current -2.5 %) and the hs CMRR fell from 81.8 to 72.5 dB. On PB, every
 *   junction sits at the chain's own few-uV drop.
 * C (PBF to VDD, so the tail's V_SG ignores supply movement): two pfet_01v8_lvt 400/20 as MOS capacitors
-*   (4.4-5.0 fF/um^2 at the tail's V_SG, 70-80 pF), four 60 x 60 MIM above them (29 pF), and the tail's own
-*   gate: 106-110 pF seen at PBF. Corner 79 / 45 / 14.5 Hz, time constant 2.0 / 3.5 / 11 ms.
+*   (4.4-5.0 fF/um^2 at the tail's V_SG, 70-80 pF) and four 60 x 60 MIM above them (29 pF): 106-110 pF in
+*   the cell, whose corner is 79 / 45 / 14.5 Hz (fast_hot / tt / slow_cold; hs bench, part C). In the
+*   channel the tail's gates add ~36 pF: time constant 3.0 / 4.9 / 12 ms (the decay in the stepmem bench).
 * Noise of R above the corner: its current sqrt(4kT/R) into C moves PBF by sqrt(4kT/R)/(w C); the tail's
 *   fraction by (gm/I)_T times that; TAIL by the fraction over (gm/I)_1; the input current by w C_gg times
 *   TAIL: white, i = C_gg (gm/I)_T/(gm/I)_1 sqrt(4kT/R)/C, and over B = 10 kHz (f_c << B)
-*   I_rms = C_gg (gm/I)_T/(gm/I)_1 sqrt(8 pi kT B f_c / C). At fast_hot (C_gg 23 pF, (gm/I)_T 9, (gm/I)_1
-*   14, f_c 79 Hz, C 110 pF) that is 0.35 pA, against 0.29 pA from the noise bench (0.31 with the model's
-*   thermal noise restored to 4kT/R).
+*   I_rms = C_gg (gm/I)_T/(gm/I)_1 sqrt(4kT B/R)/C. At fast_hot (C_gg 23 pF, (gm/I)_T 8.7, (gm/I)_1 14.1,
+*   R 18.4 MOhm, C 146 pF with the tail's gates) that is 0.32 pA, against 0.29 pA from the noise bench (0.31
+*   with the model's thermal noise restored to 4kT/R).
 * Memory (RV-8): a 160 mV clamp step lifts TAIL; the tail's C_gd kicks PBF by 28-40 uV, which decays with the
 *   time constant: 0.09-0.12 pA of the clamp step's reading (stepmem bench).
 * Bypass XSW (pfet_01v8_lvt 4/0.5, in the PB well): on while FEN is low, that is while the bias block's ready
-*   timer runs or RST_N is low; PBF then follows PB in about 1 us instead of 2-11 ms. FEN's rising edge
-*   leaves PBF within 0.1 mV of PB (powerup bench).
+*   timer runs or RST_N is low; PBF then follows PB within microseconds instead of 3-12 ms. FEN's rising
+*   edge leaves PBF within 0.1 mV of PB (powerup bench, tt: 0.05 mV).
 .subckt hs_tailf PB PBF FEN VDD VSS
 * R: 30 x 0.42/20, gates on VSS, n-well on PB
 XR1   PB   VSS r1   PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1

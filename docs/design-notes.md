@@ -160,7 +160,7 @@ copy of a bench's generated deck changed by hand outside the project, as the not
   compatibility mode) settled the loop at HS = 2.7 V at slow_cold; 'when tdb=0' found nothing.
 - Fix: .nodeset of HS and IN at V_clamp in the bench. The stab bench (whole channel) did not show it.
 
-### White noise, device by device (open at fast_hot)
+### White noise, device by device (open at fast_hot; closed by the fourth cut, below)
 - Per-device noise at 100 kHz, fast_hot, second cut (noise ... 1 at one point): the pair 5.1 nV/rtHz a
   side (49 % of e_n^2); the bias PMOS diode PB 3.6 nV (13 %), its NMOS copy 1.5 and the VNL diode 1.4:
   bias noise reaches the input because the common mode is not cancelled at 100 kHz behind the slow
@@ -170,7 +170,7 @@ copy of a bench's generated deck changed by hand outside the project, as the not
   49 uA a side, moderate inversion). Next: a wider pair (2000/2 a side, same area: gm/I up ~40 %, but
   the white drop moves the 1/f corner up), and a filter on the bias node PB.
 
-### How the bias block's noise reached the channel input (found; not yet fixed in hs_opamp)
+### How the bias block's noise reached the channel input (found here; fixed by the fourth cut, below)
 - Symptom: the channel's noise row at fast_hot had 3.48 pA from the bias block, all of it through
   hs_opamp's IB (feeding the other blocks from a noiseless source changed nothing).
 - Cause, by AC injection in the closed headstage loop (tt): a current into IB reaches the input as
@@ -191,6 +191,131 @@ copy of a bench's generated deck changed by hand outside the project, as the not
   1 kHz (tau ~ 0.16 ms, start-up far beyond 50 us).
 - Bench: with the tail degenerated, the hs bench's headstage loop found the false operating point
   (IN at -0.5 MV) in ngspice's HSPICE-compatible mode; the nodeset now also guesses hso, X and TAIL.
+
+### Fourth cut: the tail's gate low-passed, a larger input pair, a power-up input clamp (RV-2, RV-4, RV-8)
+Figures are on the schematic, from `signoff sim signoff/clamp.toml BENCH --corner tt,slow_cold,fast_hot`
+on the committed cells unless a line says scratch (a copy of a bench or of hs_opamp's part-A circuit, changed
+as it says, run with ngspice under the same corner header).
+
+**What changed.** hs_tailf, a cell of its own beside hs_opamp, low-passes the tail's gate: PB (the PMOS
+bias diode) reaches the tail's gate PBF through 30 pfet_01v8_lvt 0.42/20 in series (gates on VSS, triode at
+V_DS ~ 0), and PBF sits on ~146 pF to VDD (the cell's MOS capacitors and MIM above them, 106-110 pF, and the tail's own
+gates, ~36 pF). Its time constant in the channel is 3.0 / 4.9 / 12 ms (fast_hot / tt / slow_cold, from the
+decay in the stepmem bench); the cell alone has its corner at 78.9 / 45.0 / 14.5 Hz (hs bench, row
+tailf_corner <= 100 Hz), and the tail's gates lower it to about 53 / 32 / 13 Hz. A switch
+bypasses it while FEN is low; the bias block raises FEN once its ready timer has run and RST_N is high. The
+input pair is two 1000/4 a side (was one); the tail two 640/8 (x20; was 608/4, x19); PB's diode 64/8; the
+sinks 403/12 over 4.13 kOhm (x12.1; the cascodes carry 7.2-8.1 uA, the sinks being in their knee). An NMOS switch (XSH) ties INN to INP while the bias
+is not ready. hs_opamp gained the ports PB, PBF and NRDY, and bias gained RST_N, FEN and NRDY.
+
+**Noise, channel (noise bench, chopped estimate, pA over 1 Hz-10 kHz).**
+
+| figure | tt | slow_cold | fast_hot | before (fast_hot) |
+|---|---|---|---|---|
+| irn_pa | 4.19 | 3.60 | 5.36 | 6.46 |
+| share_bias_pa | 0.101 | 0.073 | 0.217 | 3.50 |
+| share_hsf_pa (the filter's devices) | 0.212 | 0.144 | 0.294 | - |
+| bias and filter, rss | 0.235 | 0.161 | 0.366 | 3.50 |
+| share_hs_pa (hs_opamp without the filter) | 0.830 | 0.776 | 0.957 | 1.37 |
+| share_cfia_pa (not changed here) | 1.88 | 1.58 | 2.52 | 2.52 |
+
+The noise row still misses at fast_hot (limit 5): with the CFIA at its allocation of 1.4 pA the same sum
+would be 4.93 pA. The filter's share is what ngspice's MOS noise model gives, 0.93 of 4kT Re(Z) at
+fast_hot (the hs bench's tailf_noise_ratio: 0.928 / 0.911 / 0.933); restored to 4kT/R it would be 0.315 pA,
+and bias and filter 0.385 pA, under the 0.5 pA line (the architecture, Budgets: Noise).
+
+**How the filter's own noise scales.** Above its corner f_c the resistor's noise current sqrt(4kT/R) flows
+into C and moves PBF by sqrt(4kT/R)/(w C); the tail's fraction moves by (gm/I)_T times that, TAIL by the
+fraction over (gm/I)_1, and the input current is w C_gg times TAIL. The w's cancel: a white input current
+C_gg (gm/I)_T/(gm/I)_1 sqrt(4kT/R)/C, and over B = 10 kHz, with R = 1/(2 pi f_c C),
+I_rms = C_gg (gm/I)_T/(gm/I)_1 sqrt(8 pi kT B f_c / C). At a fixed corner it falls as 1/sqrt(C) (the
+review's 0.3 pA x sqrt(100 pF/C)); it falls with a pair nearer weak inversion and with a tail further into
+strong inversion. Fast_hot, operating point of the hs bench's part A (scratch op): C_gg at INN 23.2 pF (cgg of XM1 and
+XM1B), (gm/I)_T 8.7, (gm/I)_1 14.1, R 18.4 MOhm, and C 146 pF: the cell's 110 pF (from the hs bench's R and
+corner, part C, the cell alone) plus the tail's gates (cgs 2 x 17.8 pF). That gives 0.32 pA, against 0.294
+from the noise bench (0.315 restored). The figure I first wrote with the cell's C alone, 0.43 pA, was wrong
+by that missing 36 pF.
+
+**Failure: ngspice's gmin in the filter's chain cost the hs CMRR at slow_cold.** With the chain's n-well on
+VDD the hs bench gave cmrr_db 72.5 at slow_cold (81.8 with the filter bypassed). PBF sat 2.2 mV above PB
+(scratch op): each of the chain's reverse-biased junctions carries gmin (1e-12 S) times ~0.74 V into a
+chain of ~230 MOhm there. The hs CMRR at slow_cold rested on the tail-to-sink current ratio: with the filter
+bypassed and a DC source between PB and PBF (scratch), the common-mode gain at 1 mHz was 13.0 / 34.9 / 59.7
+/ 102.9 V/V for PBF offsets of -2 / 0 / +1 / +2.2 mV. Fix: the chain's n-well on PB, so that no junction is
+biased (81.8 dB back), and the tail at L = 8 for a lower output conductance (92.5 dB, 103.7 dB with the
+final sizes). Two slips on the way, found by the same scratch op: the chain first had its gate and drain
+pins swapped (R of tens of GOhm, PBF 75 mV off); a wire-load line first reused the name of chopdrv's PB line.
+
+**Failure (RV-4): e_n under 8 nV/rtHz at fast_hot against the 1/f corner and C_gg.** Scratch scan of the
+pair, hs_opamp as in the hs bench's part A with hs_tailf, the tail still 608/4 x19. e_n at 100 kHz; the
+corner estimated as 1 kHz x (e_n(1 kHz)^2 - e_n(100 kHz)^2)/e_n(100 kHz)^2 (close to the bench's fc_hz);
+C_gg at INN.
+
+| pair, a side | e_n fast_hot | corner slow_cold | C_gg fast_hot |
+|---|---|---|---|
+| 1000/4 (before) | 9.02 | 1068 Hz | 13.1 pF |
+| 2000/2 (same area, W/L x4) | 7.27 | 1984 Hz | 9.9 pF |
+| 1414/2.83 | 7.96 | 1490 Hz | 11.3 pF |
+| 1400/3 | 8.04 | 1378 Hz | 12.0 pF |
+| 1800/3 | 7.71 | 1216 Hz | 14.8 pF |
+| 2000/3 | 7.58 | 1153 Hz | 16.2 pF |
+| 1400/4 | 8.44 | 914 Hz | 17.2 pF |
+| 1600/4 | 8.23 | 858 Hz | 19.1 pF |
+| 1800/4 | 8.06 | 812 Hz | 21.1 pF |
+| 1131/5.66 | 9.46 | 629 Hz | 22.1 pF |
+
+Nearer weak inversion at the same area (2000/2) reaches 7.3 nV/rtHz, as the review estimated, but the
+input-referred 1/f per um^2 is worse at L = 2 and the corner doubles. At L = 4 only area lowers e_n. Two
+1000/4 a side with the filter gave 7.91 nV/rtHz at fast_hot (hs bench), and the tail at x20 (101 uA) 7.76.
+Cost, in the channel: C_gg multiplies e_n into input current, so the hs_opamp share rose from 0.92 pA
+(one 1000/4, filter on, noise bench at fast_hot) to 0.96 pA. The two block rows (white noise <= 8 nV/rtHz,
+corner <= 1 kHz) together push the pair's area up, against the channel's noise; they are kept as they are.
+
+**hs bench, all rows met** (tt / slow_cold / fast_hot): en_nv 6.48 / 5.79 / 7.76; fc_hz 638 / 790 / 462;
+cmrr_db 113.1 / 103.7 / 98.7; a0_db 111.5 / 112.4 / 105.1; a0_lo_db 97.4 / 100.2 / 87.8; gbw_mhz 6.62 /
+6.28 / 5.59; idd_ua 141.6 / 140.9 / 142.3; pm_hs_deg 68.5 / 75.1 / 56.5; the filter: tailf_r_mohm 32.8 /
+103 / 18.4, tailf_fc_hz 45.0 / 14.5 / 78.9. Stab bench (the channel): pm_hs_deg 68.9 / 74.4 / 58.1 (58.8
+before at fast_hot): above 55, and the 60 deg design target is still missed at fast_hot.
+
+**Memory after a clamp step (RV-8).** The stepmem bench holds the choppers (and the clock) and runs 40 ms after the step.
+The tail's C_gd kicks PBF by 31 / 40 / 28 uV; the reading over the step row's window (162-182 us) differs
+from the reading 40 ms later by 0.085 / 0.118 / 0.094 pA (step_mem_pa, row step_memory <= 1 pA), and
+mem_1_pa, mem_3_pa, mem_10_pa show the decay. The step row itself (10 mismatch samples): clamp_step worst
+0.60 / 0.45 / 0.85 pA, step_settled worst 0.006 / 0.110 / 0.003 pA (`signoff sim signoff/clamp.toml step
+--corner C --samples 10 -j 2`, run before the wire-load lines of FEN, NRDY, RST_N, PBHS and PBFHS were added).
+
+**Power-up (RV-8), three failures on the way.**
+1. The first ready timer (0.8 pF, ~33 nA) raised FEN 16 us after VDD reached 1.62 V (tt). hs_opamp's own
+   bias was not there yet: 5 uA charges its sinks' gates and, through the bypass, the filter's ~110 pF
+   (20-40 us). PBF froze at 1.252 V against PB's final 1.170 V, and 3 ms later the reading still moved by
+   2.1 pA per 100 us (powerup bench, first version, tt). Fix: 3.2 pF and ~20 nA, FEN 109 us after VDD
+   reached 1.62 V; PBF now leaves the bypass within 0.1 mV of PB.
+2. The reading then settled only at 312 us (tt). The electrode rose to 1.27 V when the tail turned on
+   (~25 us): TAIL lifts by ~1 V and the pair's C_gg puts C_gg x 1 V (~16-20 pC) on IN; the loop can take
+   back at once only C_f x 1.8 V (~0.7 pC), so HS rails at 0 V and R_f returns the rest at 40-100 nA
+   (~260 us). The 21 December cells did the same (scratch copy of the powerup deck with the committed cells
+   of that date): IN to 0.92 V, 195 us. A patched cell would see ~0.8 V across its membrane. Fix: the
+   input clamp XSH ties INN to INP while NRDY is high, so the charge flows into the V_clamp source.
+3. With a 0.42 um clamp the electrode still rose 83 mV during the tail's turn-on (its ~7 kOhm times C_gg
+   dV_TAIL/dt); 2 um: 18 mV.
+Result (powerup bench, 10 us ramp, RST_N high from the start): powerup_us 141 / 205 / 96, fen_us 109 / 163
+/ 69, in_dev_mv 18 / 35 / 8 (tt / slow_cold / fast_hot). The row's bound stays 320 us (VALID after 32
+periods).
+
+**CI time.** The two new benches hold the choppers and the clock, so they run continuous: powerup 31-33 s a
+corner (a 40 ms and a 60 ms run), stepmem 14 s a corner; the hs bench's part C adds about a second. The
+channel's chopped transients did not slow: the step bench took 31-35 s a sample for 18.2 periods at fast_hot
+(1.8 s a period, 1.90 in the CI time table).
+
+**Open: slow supply ramps.** The same bench on a 1 ms ramp (reported, no row): powerup_slow_us 19,400 at tt
+and 13,400 at fast_hot, and the electrode leaves V_clamp by 1.12 V and 0.97 V; at slow_cold the reading had
+not settled within 60 ms (its drift over the last 6 ms is 0.18 pA, so the figure fails) though the
+electrode stays within 3.6 mV. Cause: the ready timer starts when the core starts (VDD ~0.8-1 V), so FEN
+and NRDY change while the supply still rises; the bias current follows the supply by ~1.5 % per 100 mV
+(the bias alone, DC sweep, scratch: 4.61 uA at 1.3 V, 4.99 uA at 1.8 V, tt), the filter holds PB's old value
+for 2-11 ms, and the input clamp has let go. A fix needs a supply-good condition in the ready signal (or
+the system holding RST_N low until the supply is final, which keeps the filter bypassed but not the clamp);
+none is built.
 
 ## Instrumentation amplifier: cfia and outbuf
 
@@ -498,6 +623,21 @@ and 104 uV (5.7, 4.2 and 8.3 pA).
   fast_hot against the 1 % limit; more series devices would widen the margin.
 - The start-up bench reads MS's and the detector's drain currents by device name (@m.xbN.xms...[id]):
   schematic names, so it needs the schematic (--schematic) if bias is ever drawn.
+
+### bias: a ready signal for the headstage's tail filter and input clamp (RV-8)
+- Added: a timer (T, 3.2 pF MIM, charged by a 0.42/12 copy of I_P once the start-up detector X has fallen,
+  held at VSS by an NMOS on X while the core is dead), NRDY = NOT T for hs_opamp's input clamp, and
+  FEN = T AND RST_N for hs_tailf's bypass; the block gained the ports RST_N, FEN and NRDY.
+- Startup bench (schematic, `signoff sim signoff/clamp.toml startup --corner tt,slow_cold,fast_hot`), FEN
+  after the supply is final on the 10 us ramp: 108 / 163 / 67 us (tt / slow_cold / fast_hot). The rows are
+  unchanged: settle_us 0 / 0.61 / 0, istart_pct 0.35 / 0.058 / 0.93 (limit 1: the detector's bleed, as
+  before), iref_ua 4.99 / 4.28 / 6.03.
+- First cut too short (0.8 pF, ~33 nA: FEN 16 us after 1.62 V at tt): it released the tail filter before
+  hs_opamp's own bias had settled; see the headstage notes (power-up, failure 1).
+- Open: on the 1 ms ramp FEN rises 444 / 246 / 494 us before the supply is final, and on the ramp that pauses
+  at 1.0 V it is already high when the pause ends (tt, fast_hot; the bench looks for it above 1.0 V only): the timer starts with the core, not with a
+  supply-good condition. The consequences, and what a fix needs, are in the headstage notes (slow supply
+  ramps).
 
 ### chopdrv
 - **Dead time too short for ff.** Delay-chain inverters at L = 1 gave 2.4 ns at tt, so about 1.8 ns at
