@@ -25,7 +25,8 @@
 *   with the model's thermal noise restored to 4kT/R).
 * Memory (RV-8): a 160 mV clamp step lifts TAIL; the tail's C_gd kicks PBF by 28-40 uV, which decays with the
 *   time constant: 0.09-0.12 pA of the clamp step's reading (stepmem bench).
-* Bypass XSW (pfet_01v8_lvt 4/0.5, in the PB well): on while FEN is low, that is while the bias block's ready
+* Bypass XSW (pfet_01v8_lvt 1/0.5, in the PB well; 4/0.5 kicked PBF by 58 uV on opening, 1/0.5 by 15 uV):
+*   on while FEN is low, that is while the bias block's ready
 *   timer runs or RST_N is low; PBF then follows PB within microseconds instead of 3-12 ms. FEN's rising
 *   edge leaves PBF within 0.1 mV of PB (powerup bench, tt: 0.05 mV).
 .subckt hs_tailf PB PBF FEN VDD VSS
@@ -61,7 +62,7 @@ XR28  r27  VSS r28  PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 
 XR29  r28  VSS r29  PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XR30  r29  VSS PBF  PB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 * bypass, on while FEN is low
-XSW  PB  FEN PBF PB  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XSW  PB  FEN PBF PB  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * C: MOS capacitors (gate PBF; source, drain and well VDD) and MIM above them
 XCP1 VDD PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=20 ad=116 as=116 pd=800.58 ps=800.58 nf=1
 XCP2 VDD PBF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=20 ad=116 as=116 pd=800.58 ps=800.58 nf=1

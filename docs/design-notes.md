@@ -284,7 +284,7 @@ mem_1_pa, mem_3_pa, mem_10_pa show the decay. The step row itself (10 mismatch s
 0.60 / 0.45 / 0.85 pA, step_settled worst 0.006 / 0.110 / 0.003 pA (`signoff sim signoff/clamp.toml step
 --corner C --samples 10 -j 2`, run before the wire-load lines of FEN, NRDY, RST_N, PBHS and PBFHS were added).
 
-**Power-up (RV-8), three failures on the way.**
+**Power-up (RV-8), four failures on the way.**
 1. The first ready timer (0.8 pF, ~33 nA) raised FEN 16 us after VDD reached 1.62 V (tt). hs_opamp's own
    bias was not there yet: 5 uA charges its sinks' gates and, through the bypass, the filter's ~110 pF
    (20-40 us). PBF froze at 1.252 V against PB's final 1.170 V, and 3 ms later the reading still moved by
@@ -298,8 +298,13 @@ mem_1_pa, mem_3_pa, mem_10_pa show the decay. The step row itself (10 mismatch s
    input clamp XSH ties INN to INP while NRDY is high, so the charge flows into the V_clamp source.
 3. With a 0.42 um clamp the electrode still rose 83 mV during the tail's turn-on (its ~7 kOhm times C_gg
    dV_TAIL/dt); 2 um: 18 mV.
-Result (powerup bench, 10 us ramp, RST_N high from the start): powerup_us 141 / 205 / 96, fen_us 109 / 163
-/ 69, in_dev_mv 18 / 35 / 8 (tt / slow_cold / fast_hot). The row's bound stays 320 us (VALID after 32
+4. The bypass switch itself, first 4/0.5, kicked PBF by 58 uV when it opened (fast_hot). The benches that
+   release RST_N at 1 us read from 22 us, while that kick decays over 3-12 ms: a scratch copy of the stepmem
+   deck with no step and RST_N released at 1 us read -0.12 pA (tt) and -0.25 pA (fast_hot) over 22-42 us
+   against 40 ms later. At 1/0.5 the kick is 15 uV and the shift -0.03 pA (fast_hot); the bypass still
+   settles within microseconds and the power-up figures did not move by more than 3 us.
+Result (powerup bench, 10 us ramp, RST_N high from the start): powerup_us 142 / 208 / 97, fen_us 109 / 163
+/ 69, in_dev_mv 17 / 29 / 8 (tt / slow_cold / fast_hot). The row's bound stays 320 us (VALID after 32
 periods).
 
 **CI time.** The two new benches hold the choppers and the clock, so they run continuous: powerup 31-33 s a
@@ -307,10 +312,10 @@ corner (a 40 ms and a 60 ms run), stepmem 14 s a corner; the hs bench's part C a
 channel's chopped transients did not slow: the step bench took 31-35 s a sample for 18.2 periods at fast_hot
 (1.8 s a period, 1.90 in the CI time table).
 
-**Open: slow supply ramps.** The same bench on a 1 ms ramp (reported, no row): powerup_slow_us 19,400 at tt
-and 13,400 at fast_hot, and the electrode leaves V_clamp by 1.12 V and 0.97 V; at slow_cold the reading had
-not settled within 60 ms (its drift over the last 6 ms is 0.18 pA, so the figure fails) though the
-electrode stays within 3.6 mV. Cause: the ready timer starts when the core starts (VDD ~0.8-1 V), so FEN
+**Open: slow supply ramps.** The same bench on a 1 ms ramp (reported, no row): powerup_slow_us 19,800 at tt
+and 13,600 at fast_hot, and the electrode leaves V_clamp by 1.18 V and 1.11 V; at slow_cold the reading had
+not settled within 60 ms (its drift over the last 6 ms is 0.28 pA, so the figure fails) though the
+electrode stays within 23 mV. Cause: the ready timer starts when the core starts (VDD ~0.8-1 V), so FEN
 and NRDY change while the supply still rises; the bias current follows the supply by ~1.5 % per 100 mV
 (the bias alone, DC sweep, scratch: 4.61 uA at 1.3 V, 4.99 uA at 1.8 V, tt), the filter holds PB's old value
 for 2-11 ms, and the input clamp has let go. A fix needs a supply-good condition in the ready signal (or
