@@ -6,10 +6,12 @@ hs: headstage op-amp open loop (gain, GBW, noise, CMRR, supply current) and the 
 *   0.5 V bath through 100 Ohm, 1 pF at HS for the CFIA input. Tian's loop-gain probe between
 *   hs_opamp's OUT (hso) and the HS net: VTIAN in series, ITIAN into HS; two .ac runs.
 *   DC path kept (VTIAN is 0 V DC).
-* hs_tailf (the low-pass on the tail's gate PBF) sits beside hs_opamp in both parts, FEN high (filtering).
+* hs_tailf (the low-pass on the tail's gate PBF) sits beside hs_opamp in both parts, FEN high (filtering);
+* NRDY is at 0 V (the power-up input clamp open).
 * Part C: the filter alone, its PB end held by a quiet source at part A's PB voltage: its resistance
 *   (Re Z at PBF, 10 mHz), its corner (|Z| down 3 dB), and the known answer that its MOS resistor makes
-*   4kT Re(Z) in .noise (tailf_noise_ratio, at 1 Hz; the kit's res_xhigh_po would not, see the signoff notes).
+*   4kT Re(Z) in .noise (tailf_noise_ratio, at 1 Hz; the kit's res_xhigh_po would not: the design notes,
+*   "The kit's res_xhigh_po makes no thermal noise in .noise").
 *   T in kelvin comes from a resistor of value temper + 273.15 carrying 1 A.
 
 * ---- part A: open loop ----

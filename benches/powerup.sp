@@ -3,14 +3,16 @@
 * CLK_CHOP held low (phase A held: a continuous circuit, so the run is cheap). No cell and no input current.
 * Sources as the rig's (benches/rig.spice) but with the clock held: V_clamp into VCLAMP and VCLAMP_S through
 * 100 Ohm each, the bath at 0.5 V through 100 Ohm, 20 pF from IN to the bath, CLK_CHOP at 0 V through 50 Ohm,
-* RST_N at {vdd} through 1 kOhm, CHOP_EN at 0 V through 1 kOhm, OUT loaded with 10 pF. The reading (OUT - VMID) is compared with its final value, the mean over the last 100 us
-* of a 3 ms run; powerup_us = time from VDD reaching 1.62 V until the reading stays within 5 pA
-* (125 uV at OUT) of that value. "VDD reaching 1.62 V" is the source side crossing 1.619 V (at slow_cold
-* 1.62 V is the final value itself). The filter on the headstage tail's gate is bypassed until the bias
-* block raises FEN; its memory, left from the bypass's release, decays with the filter's time constant.
+* RST_N at {vdd} through 1 kOhm, CHOP_EN at 0 V through 1 kOhm, OUT loaded with 10 pF.
+* The reading (OUT - VMID) is compared with its final value, the mean over the last 100 us of a 40 ms run
+* (about 3.3 time constants of the tail filter at slow_cold, its slowest corner, ~12 ms).
+* powerup_us: time from VDD reaching 1.62 V until the reading stays within 5 pA (125 uV at OUT) of that
+*   value. "VDD reaching 1.62 V" is the source side crossing 1.619 V (at slow_cold 1.62 V is the final value
+*   itself). The filter on the headstage tail's gate is bypassed until the bias block raises FEN; its memory,
+*   left from the bypass's release, decays with the filter's time constant.
 * powerup_drift_pa: the change of the reading from the window 33.9-34 ms to the last one (6 ms, about half
-* the filter's slowest time constant, apart), which shows that the value called final has settled; above
-* 0.1 pA it makes powerup_us a failing value (99999).
+*   the filter's slowest time constant, apart), which shows that the value called final has settled; above
+*   0.1 pA it makes powerup_us a failing value (99999).
 * fen_us: time from VDD reaching 1.62 V until FEN rises (bypass released).
 * in_dev_mv: the electrode's largest departure from V_clamp from then on (what a patched cell would see).
 * The same follows for a 1 ms ramp, run to 60 ms (final window 59.9-60 ms, drift window 53.9-54 ms):

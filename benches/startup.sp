@@ -6,8 +6,8 @@
 * I_ref is read as the current sourced into IB_HS.  settle = time from the supply reaching its final
 * value until I_ref stays within 2 % of its value at the end of the run.
 * RST_N is tied to each copy's supply (high from the start); FEN, the filter enable that the bias block
-* raises once its core has run for its ready delay, drives a 5 x 5 um MIM (about 60 fF, standing in for the
-* filter switch's gate and its line). The time FEN rises, from the supply reaching its final value, is
+* raises once its core has run for its ready delay, drives a 5 x 5 um MIM (about 55 fF, standing in for the
+* filter switch's gate and its line; NRDY is left open). The time FEN rises, from the supply reaching its final value, is
 * printed per ramp as a note (negative: before the supply is final).
 .subckt bload IB_HS IB_CFIA IB_BUF IB_VMID VSS
 xd1 IB_HS   IB_HS   VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -280,9 +280,9 @@ before at fast_hot): above 55, and the 60 deg design target is still missed at f
 **Memory after a clamp step (RV-8).** The stepmem bench holds the choppers (and the clock) and runs 40 ms after the step.
 The tail's C_gd kicks PBF by 31 / 40 / 28 uV; the reading over the step row's window (162-182 us) differs
 from the reading 40 ms later by 0.085 / 0.118 / 0.094 pA (step_mem_pa, row step_memory <= 1 pA), and
-mem_1_pa, mem_3_pa, mem_10_pa show the decay. The step row itself (10 mismatch samples): clamp_step worst
-0.60 / 0.45 / 0.85 pA, step_settled worst 0.006 / 0.110 / 0.003 pA (`signoff sim signoff/clamp.toml step
---corner C --samples 10 -j 2`, run before the wire-load lines of FEN, NRDY, RST_N, PBHS and PBFHS were added).
+mem_1_pa, mem_3_pa, mem_10_pa show the decay. The step row itself (10 mismatch samples, `signoff sim signoff/clamp.toml step
+--corner tt,slow_cold,fast_hot --samples 10 -j 2`, final cells): clamp_step 0.075-0.658 / 0.005-0.490 /
+0.021-0.855 pA (0.95 / 1.10 / 0.74 worst before), step_settled worst 0.006 / 0.111 / 0.002 pA.
 
 **Power-up (RV-8), four failures on the way.**
 1. The first ready timer (0.8 pF, ~33 nA) raised FEN 16 us after VDD reached 1.62 V (tt). hs_opamp's own
