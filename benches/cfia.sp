@@ -4,6 +4,12 @@
 * kept), gain_chop, res_uv, ripple_mv, idd_ua (transients with choppers running, averaged over whole
 * 10 us chopper periods after settling from the held operating point), with the phases from chopdrv;
 * dead_*_ns and overlap_*_ns: PA/PB dead time and QA/QB overlap at the A -> B and B -> A swaps.
+* inj_n1x_uv, inj_n1o_uv, inj_p2x_uv, inj_p2o_uv (the design review, RV-6): the change of res_uv, in uV per
+* mV, when 1 mV is added to one post-chopper cascode gate (NMOS pair 1 after CH3, PMOS pair P2 after CH4,
+* on the x side or the OC side), choppers running; the gates are the cell's ports CGNX, CGNO, CGPX, CGPO,
+* so the injection needs no device name and works on the extracted cell. inj_max_uv is the largest size.
+* dron_pct (DR-3): CH2's on-resistance (the phase-A TG from OUT into divider a) over OUT = 0.16 .. 1.46 V,
+* max - min, in percent of that divider's 2 R_div; held operating points with OUT set by the loop.
 
 .include cells/outbuf.spice
 .include cells/chopdrv.spice
@@ -41,7 +47,12 @@ xdrv clk rst_n en pa pab pb pbb qa qab qb qbb vdd_d 0 chopdrv
 vhv hv 0 {vdd/2}
 
 * ---- device under test ----
-xc hs cs ob vmid oc pa pab pb pbb qa qab qb qbb ibc vdd 0 cfia
+xc hs cs ob vmid oc pa pab pb pbb qa qab qb qbb ibc cgnx cgno cbp cgpx cgpo vdd 0 cfia
+* post-chopper cascode gates (RV-6): 0 V sources from their bias nets; the injection runs set one to 1 mV
+vgnx cgnx ibc dc 0
+vgno cgno ibc dc 0
+vgpx cgpx cbp dc 0
+vgpo cgpo cbp dc 0
 xo oc oa ibo vdd 0 outbuf
 * loop break for Tian's method: 0 V source from outbuf.OUT (oa) to cfia.OUT (ob), current into ob
 vinj ob oa dc 0 ac 0
@@ -94,6 +105,34 @@ echo "fu_khz = $&fuk"
 echo "tdc_db = $&tdc"
 alter iinj acmag = 0
 
+* ---- CH2's on-resistance over OUT's range (DR-3), phase A held: OUT = VMID + 2x from 0.16 to 1.46 V.
+* The TG from OUT into divider a carries the divider's current, so R_on / (2 R_div) is the drop across it
+* over the voltage at the divider's top: (OUT - dta) / dta, no device name needed ----
+alter vx dc = 0
+op
+let vm0 = v(vmid)
+set vm0 = "$&vm0"
+set smax = -1
+set smin = 1
+foreach vout 0.16 0.26 0.36 0.46 0.56 0.66 0.76 0.86 0.96 1.06 1.16 1.26 1.36 1.46
+  let xv = ($vout - $vm0)/2
+  alter vx dc = $&xv
+  op
+  let son = (v(ob) - v(xc.dta))/v(xc.dta)
+  let isgt = son gt $smax
+  let islt = son lt $smin
+  if isgt
+    set smax = "$&son"
+  end
+  if islt
+    set smin = "$&son"
+  end
+end
+let dron = ($smax - $smin)*100
+echo "dron_pct = $&dron"
+alter vx dc = 0
+op
+
 * ---- choppers running: operating point (phase A), then 5 periods; figures over periods 3..5 ----
 save oa vmid hs cs vsup#branch pa pb qa qb hv
 alter vx dc = -0.15
@@ -144,5 +183,45 @@ echo "dead_ab_ns = $&dab"
 echo "dead_ba_ns = $&dba"
 echo "overlap_ab_ns = $&oab"
 echo "overlap_ba_ns = $&oba"
+* ---- RV-6: 1 mV on one post-chopper cascode gate at a time, choppers running; uV at the input per mV ----
+set r0 = "$&d0"
+alter vgnx dc = 1m
+tran 5n 50u 0 20n
+let d = v(oa) - v(vmid)
+meas tran dg avg d from=20u to=50u
+let inj = (dg - $r0)/2*1e6/1
+echo "inj_n1x_uv = $&inj"
+set inj_n1x_uv = "$&inj"
+alter vgnx dc = 0
+alter vgno dc = 1m
+tran 5n 50u 0 20n
+let d = v(oa) - v(vmid)
+meas tran dg avg d from=20u to=50u
+let inj = (dg - $r0)/2*1e6/1
+echo "inj_n1o_uv = $&inj"
+set inj_n1o_uv = "$&inj"
+alter vgno dc = 0
+alter vgpx dc = 1m
+tran 5n 50u 0 20n
+let d = v(oa) - v(vmid)
+meas tran dg avg d from=20u to=50u
+let inj = (dg - $r0)/2*1e6/1
+echo "inj_p2x_uv = $&inj"
+set inj_p2x_uv = "$&inj"
+alter vgpx dc = 0
+alter vgpo dc = 1m
+tran 5n 50u 0 20n
+let d = v(oa) - v(vmid)
+meas tran dg avg d from=20u to=50u
+let inj = (dg - $r0)/2*1e6/1
+echo "inj_p2o_uv = $&inj"
+set inj_p2o_uv = "$&inj"
+alter vgpo dc = 0
+let injmax = max(abs($inj_n1x_uv), abs($inj_n1o_uv))
+let injmax2 = max(abs($inj_p2x_uv), abs($inj_p2o_uv))
+if injmax2 gt injmax
+  let injmax = injmax2
+end
+echo "inj_max_uv = $&injmax"
 .endc
 .end

@@ -19,7 +19,7 @@ xcore IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN OUT VMID VDD VSS HS HS OUT chann
 xhs   VCLAMP IN HSD IBHS VDD VSS hs_opamp
 xrf   HS IN VSS hs_rf
 * instrumentation amplifier and its output stage (OC is the folded cascode's output)
-xcfia HS VCLAMP_S OUT VMID OC PA PAB PB PBB QA QAB QB QBB IBCF VDD VSS cfia
+xcfia HS VCLAMP_S OUT VMID OC PA PAB PB PBB QA QAB QB QBB IBCF IBCF IBCF CBP CBP CBP VDD VSS cfia
 xbuf  OC OUTD IBBUF VDD VSS outbuf
 * references and phases
 xvmid VMID IBVM VDD VSS vmid

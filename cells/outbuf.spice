@@ -16,10 +16,10 @@ XMN OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad={16*0.29} as={16*0.29} pd
 * -16 / -8 / +23). L = 2 left the fast_hot residual at +93 uV. Saturated up to OUT of about 1.3 V at
 * slow_cold (V_dsat 0.30 V at this density); above that OC falls (pair 1's OC-side cascode keeps 0.25 V of
 * margin at OUT = 1.43 V, so stage 1 holds its gain)
-XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50.4 l=4 ad={50.4*0.29} as={50.4*0.29} pd={2*(50.4+0.29)} ps={2*(50.4+0.29)} nf=1
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1000 l=1 ad={1000*0.29} as={1000*0.29} pd={2*(1000+0.29)} ps={2*(1000+0.29)} nf=1
 * nulling resistor a little above 1/gm of XMP (3.5 kohm; w 1: 300 + 317.7 ohm/um): the Miller zero in
 * the left half plane; with 3 kohm and the L = 4 driver the phase margin fell 0.2 deg at fast_hot
-XRz OUT nz VSS sky130_fd_pr__res_high_po w=1 l=10
+XRz OUT nz VSS sky130_fd_pr__res_high_po w=1 l=4
 * C_m = 40 pF (the ceiling): sets f_u with Gm2/2
 XCm nz IN sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 .ends outbuf
