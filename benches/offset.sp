@@ -3,6 +3,8 @@
 * the pipette offset: VCLAMP is moved by minus it (vpo) in the same mismatch sample, twice, so that HS
 * equals VCLAMP_S. The channel then chops for 2 periods and is read over the next 2 whole periods
 * (10 us each): res_pa = (OUT - VMID)/25 MOhm. The same follows with CLK_CHOP at 45 % duty (res45_pa).
+* ripple_mv (the design review, RV-5): OUT - VMID peak to peak over the same two read periods, unfiltered
+* (what an ADC sampling OUT without a filter would see), from the 50 % duty run.
 .include cells/channel.spice
 .include benches/rig.spice
 .param vpo=0 duty=0.5 chop=1 rst0=0
@@ -31,6 +33,10 @@ let rd = v(out) - v(vmid)
 meas tran read50 avg rd from=22u to=42u
 let res_pa = read50/25e6*1e12
 echo "res_pa = $&res_pa"
+meas tran rdmax max rd from=22u to=42u
+meas tran rdmin min rd from=22u to=42u
+let ripple_mv = (rdmax - rdmin)*1e3
+echo "ripple_mv = $&ripple_mv"
 alterparam duty = 0.45
 reset
 tran 50n 42u
