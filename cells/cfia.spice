@@ -35,7 +35,7 @@ XMNBc nbg vbn3 nbd VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad={100*0.29} as={1
 * RB1 (0.07 V) puts the fold 0.05 V above the sinks' V_dsat; RB2 sets pair 3's V_DS: 5 uA*RB2 less the
 * std - lvt V_GS difference of pairs 2 and 3; res_high_po w 1 (300 + 317.7 ohm/um)
 XRB1 vbn3 nbg VSS sky130_fd_pr__res_high_po w=1 l=44
-XRB2 IB vbn3 VSS sky130_fd_pr__res_high_po w=1 l=217.5
+XRB2 IB vbn3 VSS sky130_fd_pr__res_high_po w=1 l=236
 * 1:1 copy of IB into the tails' reference, cascoded like XMNB so that its V_DS is the sinks' too (the
 * mirror current is the small difference sinks - 2 tails: a copy error of 1 % moves it by 12 %)
 XMN2 n2d nbg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} nf=1
@@ -73,9 +73,9 @@ XS2dp dta PBB VMID VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 ad={170*0.29} as
 * lower halves 1.3 um (0.4 %) longer: tap ratio 0.501, gain 2 / 1.002, which takes back part of what the
 * taps' re-settling after each swap adds to the chopped gain (cfia bench: gain_chop against gain_held)
 XRua dta ta VSS sky130_fd_pr__res_high_po w=0.69 l=324.5
-XRla ta VSS VSS sky130_fd_pr__res_high_po w=0.69 l=330.3
+XRla ta VSS VSS sky130_fd_pr__res_high_po w=0.69 l=332.9
 XRub dtb tb VSS sky130_fd_pr__res_high_po w=0.69 l=324.5
-XRlb tb VSS VSS sky130_fd_pr__res_high_po w=0.69 l=330.3
+XRlb tb VSS VSS sky130_fd_pr__res_high_po w=0.69 l=332.9
 Cta ta VSS 5f $ wire-load estimate
 Ctb tb VSS 5f $ wire-load estimate
 
@@ -89,10 +89,10 @@ XMT2b s2b vbp VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=2 ad={800*0.29} as={800*0.
 * ---- Gm1 and Gm2: matched lvt PMOS, bulk tied to source (own n-well: no body effect, Gm1 and Gm2 alike
 * at different common modes), L = 0.5, weak inversion for the lowest V_SG (Gm1 tails' headroom at
 * HS = 0.89 V, slow_cold; Gm1 drain's at HS = 0.23 V, fast_hot) ----
-XM1a fa g1a s1a s1a sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
-XM1b fb g1b s1b s1b sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
-XM2a fb ta s2a s2a sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
-XM2b fa tb s2b s2b sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
+XM1a fa g1a s1a s1a sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
+XM1b fb g1b s1b s1b sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
+XM2a fb ta s2a s2a sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
+XM2b fa tb s2b s2b sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
 * R_d = 13.3 kohm (w 2: 160 + 158.8 ohm/um): I_t*R_d = 0.8 V at tt
 XRd1 s1a s1b VSS sky130_fd_pr__res_high_po w=2 l=82.8
 XRd2 s2a s2b VSS sky130_fd_pr__res_high_po w=2 l=82.8
@@ -116,10 +116,10 @@ XMC2a ea IB ga VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad={10*0.29} as={10*0.29} pd
 XMC2b eb IB gb VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} nf=1
 
 * ---- CH3: demodulator, NMOS on QA / QB (make-before-break) ----
-XS3a ea QA sq VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} nf=1
-XS3b eb QA sp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} nf=1
-XS3c ea QB sp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} nf=1
-XS3d eb QB sq VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} nf=1
+XS3a ea QA sq VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)} nf=1
+XS3b eb QA sp VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)} nf=1
+XS3c ea QB sp VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)} nf=1
+XS3d eb QB sq VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad={64*0.29} as={64*0.29} pd={2*(64+0.29)} ps={2*(64+0.29)} nf=1
 
 * ---- cascode pair 1, lvt (after CH3), gates CGNX / CGNO (joined to IB in the channel); drains x (mirror
 * side) and OC ----
@@ -139,10 +139,10 @@ XMPCb pbd CBP pbm pbm sky130_fd_pr__pfet_01v8 w=66.67 l=2 ad={66.67*0.29} as={66
 
 * ---- CH4: demodulator, lvt PMOS on QAB / QBB (make-before-break), between P1's drains and P2's sources:
 * the overlap ties pad to pbd and px to po, which rest within a few mV of each other ----
-XS4a pad QAB px VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} nf=1
-XS4b pbd QAB po VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} nf=1
-XS4c pad QBB po VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} nf=1
-XS4d pbd QBB px VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} nf=1
+XS4a pad QAB px VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)} nf=1
+XS4b pbd QAB po VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)} nf=1
+XS4c pad QBB po VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)} nf=1
+XS4d pbd QBB px VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)} nf=1
 
 * ---- cascode pair P2, lvt (after CH4), gates CGPX / CGPO (joined to CBP in the channel); drains x and OC ----
 XMPDx x CGPX px VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} nf=1
