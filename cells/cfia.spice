@@ -73,9 +73,9 @@ XS2dp dta PBB VMID VDD sky130_fd_pr__pfet_01v8_lvt w=170 l=0.35 ad={170*0.29} as
 * lower halves 1.3 um (0.4 %) longer: tap ratio 0.501, gain 2 / 1.002, which takes back part of what the
 * taps' re-settling after each swap adds to the chopped gain (cfia bench: gain_chop against gain_held)
 XRua dta ta VSS sky130_fd_pr__res_high_po w=0.69 l=324.5
-XRla ta VSS VSS sky130_fd_pr__res_high_po w=0.69 l=332.9
+XRla ta VSS VSS sky130_fd_pr__res_high_po w=0.69 l=328.3
 XRub dtb tb VSS sky130_fd_pr__res_high_po w=0.69 l=324.5
-XRlb tb VSS VSS sky130_fd_pr__res_high_po w=0.69 l=332.9
+XRlb tb VSS VSS sky130_fd_pr__res_high_po w=0.69 l=328.3
 Cta ta VSS 5f $ wire-load estimate
 Ctb tb VSS 5f $ wire-load estimate
 
@@ -89,10 +89,10 @@ XMT2b s2b vbp VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=2 ad={800*0.29} as={800*0.
 * ---- Gm1 and Gm2: matched lvt PMOS, bulk tied to source (own n-well: no body effect, Gm1 and Gm2 alike
 * at different common modes), L = 0.5, weak inversion for the lowest V_SG (Gm1 tails' headroom at
 * HS = 0.89 V, slow_cold; Gm1 drain's at HS = 0.23 V, fast_hot) ----
-XM1a fa g1a s1a s1a sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
-XM1b fb g1b s1b s1b sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
-XM2a fb ta s2a s2a sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
-XM2b fa tb s2b s2b sky130_fd_pr__pfet_01v8_lvt w=960 l=1 ad={960*0.29} as={960*0.29} pd={2*(960+0.29)} ps={2*(960+0.29)} nf=1
+XM1a fa g1a s1a s1a sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
+XM1b fb g1b s1b s1b sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
+XM2a fb ta s2a s2a sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
+XM2b fa tb s2b s2b sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 ad={480*0.29} as={480*0.29} pd={2*(480+0.29)} ps={2*(480+0.29)} nf=1
 * R_d = 13.3 kohm (w 2: 160 + 158.8 ohm/um): I_t*R_d = 0.8 V at tt
 XRd1 s1a s1b VSS sky130_fd_pr__res_high_po w=2 l=82.8
 XRd2 s2a s2b VSS sky130_fd_pr__res_high_po w=2 l=82.8
