@@ -2,10 +2,10 @@
 * PMOS-input common-source stage (gate = IN = the CFIA's OC): standard PMOS like the CFIA's load mirror
 * (std 200/1 at 6.3 uA), at twice its current density, so OC rests 15-36 mV under the mirror diode's level x
 * (channel operating points) and the OC-side cascode P2 keeps its margin at fast_hot. Stage 1's gain is now
-* far above 10^4 (DC loop gain about 140 dB), so OC - x no longer sets the offset (ocslope bench).
+* far above 10^4 (DC loop gain 129-138 dB), so OC - x no longer sets the offset (ocslope bench).
 * NMOS current-source load from IB; C_m with a nulling resistor from OUT to IN.
-* f_u = (Gm2/2) / (2 pi C_m): 160-240 kHz with the CFIA's R_d of 13.3 kohm and C_m = 40 pF (the ceiling);
-* output pole gm_p / (2 pi C_L) with C_L = 10 pF: about 14 MHz (hand estimate; PM 84-90 deg, cfia bench).
+* f_u = (Gm2/2) / (2 pi C_m): 130-180 kHz with the CFIA's R_d of 13.3 kohm and C_m = 40 pF (the ceiling);
+* output pole gm_p / (2 pi C_L) with C_L = 10 pF: about 14 MHz (hand estimate; PM 87-90 deg, cfia bench).
 .subckt outbuf IN OUT IB VDD VSS
 * IB diode, 5 uA, W/L 1 at L = 2 like its copy XMN
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} nf=1

@@ -392,6 +392,161 @@ cfia bench (signoff sim signoff/clamp.toml cfia --corner C) at the sizes given a
    mismatch, the noise with the larger tails and inputs, and the channel's step, stability and offset
    benches were not rerun with these cells.
 
+### Fifth cut (the design review, "Review of the first landing": RV-1, RV-3, RV-5 to RV-7)
+
+Figures below are on the schematic. Commands: `signoff sim signoff/clamp.toml BENCH --corner C` from the
+worktree's root (offset with `--samples 30 -j 1`, step with `--samples 10 -j 2`); 'scratch' means a copy of a
+bench's generated deck changed by hand, or a held operating point of the cfia bench's loop, as the note says.
+'First-landing cells' are those of the sign-off run of 21 December; 'final cells' are cells/cfia.spice and
+cells/outbuf.spice as committed with this note.
+
+17. **Why a sink made ten times a tail's white noise (found).** Scratch, fast_hot, first-landing sizes: a
+   sink alone (188/4 at 47 uA, its operating point held by ideal sources) gave 5.34 pA/rtHz of white drain
+   noise (1-2 MHz) against 4kT*g_m = 3.74 pA/rtHz (g_m 0.71 mS): gamma 2.04 at V_DS 0.153 V and 2.24 at 1.0 V,
+   so not its nearness to triode. A tail alone (pfet 342/2 at 19 uA) gave gamma 0.68. In the same deck across
+   the kit's devices at fast_hot: nfet_01v8 gamma 2.0-2.8 (L 0.5-16 um), nfet_01v8_lvt 1.3-1.8, pfet_01v8
+   0.68-0.93, pfet_01v8_lvt 0.70-0.86: the kit models NMOS thermal noise at about three times
+   its PMOS's at equal g_m. The factor of ten in power is gamma (x3) times g_m (x2.5: 47 against 19 uA at
+   the same g_m/I_D of 15) times the path: a sink's current reaches the fold whole, a tail's as
+   R_d/(R_d + 2/g_m) = 0.83 of it (x1.45).
+18. **Fifth cut: the structure.**
+   - RV-1: CH4 sits between two PMOS cascode pairs: mirror (std PMOS 200/1, gates on x) -> P1 (std 66.67/2,
+     n-well on its source) -> CH4 -> P2 (lvt 40/1) -> x / OC. No chopper touches x or OC. Under an lvt mirror
+     the stack does not fit at fast_hot (its V_SG 0.72 V holds 0.38 V of its own V_dsat, note 9); the std
+     mirror in weak inversion has V_SG 0.82-1.01 V, and RBC under the tails' reference diode sets its V_SD
+     (0.10-0.14 V against V_dsat 0.05-0.06 V) at every corner. x sits at 0.61 V at slow_cold.
+   - RV-6: the first landing's NMOS pair 1 sat on pair 2 alone, whose output resistance is g_m*r_o x r_fold
+     with the sinks near triode: 1 mV on one pair-1 gate moved the held input offset by 26 / 39 / 19 uV
+     (tt / slow_cold / fast_hot; scratch, held operating points, first-landing cells). A third NMOS pair
+     (pair 3, lvt 100/1 on the fold nodes) under pair 2, both before CH3, puts pair 1 on
+     (g_m*r_o)^2 * r_fold. The gates of pair 1 and of P2 are ports (CGNX, CGNO, joined to IB; CGPX, CGPO,
+     joined to CBP, by the channel), so the cfia bench injects through 0 V / 1 mV sources, also on the
+     extracted cell.
+   - RV-3: tails 4 x 60 uA (were 19), R_d 13.3 kohm (was 40; I_t*R_d 0.8 V at tt as before), sinks lvt,
+     25 units of 12/4 at 5 uA each, the cascode branches about 6 uA. The NMOS cascode gates come from a
+     self-biased chain in the IB diode's own branch (IB -> RB2 -> RB1 -> XMNBc -> XMNB); the IB pin now sits
+     at 0.94-1.0 V (was 0.62 V) and the bias block still delivers 4.2 / 4.9 / 6.0 uA into it (slow_cold / tt /
+     fast_hot, channel operating points).
+   - CH1 is NMOS-only (four lvt 2/0.15): it carries no DC current. 56 devices, the drawing budget.
+   - outbuf: the driver is std PMOS 1000/1 at twice the mirror's current density, so OC rests 17-36 mV under
+     x (channel operating points) and P2 on the OC side keeps its margin at fast_hot; R_z 1.57 kohm.
+19. **The first operating points of the fifth cut failed (fixed).** Each found from the held operating
+   point of every device (scratch: V_DS - V_dsat and g_m/g_ds at the three corners):
+   - the sinks sat in triode (fold 0.07 V): V_GS(XMNB) - V_GS(pair 3) was 0.01 V; RB1 adds to it.
+   - P1's body effect (its source 0.1 V under an n-well on VDD) took 0.03-0.07 V from the mirror's
+     resistor-set V_SD; P1's n-well is on its own source.
+   - with P2 in std PMOS on a second resistor under P1's gate line, XMN2's cascode was in triode at
+     slow_cold (its drain, the gate line, at 0.13 V): P2 is lvt on P1's line, V_SD(P1) = V_SG(std) -
+     V_SG(lvt).
+   - the cascode branches carried 15-26 uA, not 10: XMNB was one 4 um finger against the sinks' 104 um
+     (narrow-width shift); the sinks are now 25 fingers of XMNB's unit.
+   - the branch current is the difference sinks - 2 tails (125 - 119 uA): 20 mismatch samples at tt gave
+     6.5 uA mean, sigma 1.15 uA (scratch, cfia bench operating points, cells with 8/4 units).
+20. **Gain at slow_cold: cause found, fix traded away against the INL (open).** The held gain follows
+   V_clamp - VDD/4, the difference of Gm1's and Gm2's common modes. Scratch held operating points at
+   slow_cold (V_clamp 0.58 V; fifth-cut cells with 240/0.5 inputs): gain_held 2.0073; with VMID moved to
+   1.16 V, so that Gm2's common mode equals Gm1's, 1.9950 (the divider trim alone gives 1.996). One element
+   ideal at a time, VMID 0.81 V: ideal tails 2.0033, ideal R_d 2.0064, ideal dividers 2.0074; inputs at
+   L = 1 with ideal tails 1.9962 (1.9951 at equal common modes). So the input devices' output conductance at
+   L = 0.5 (their V_SD differs by the common-mode difference, 0.175 V at slow_cold) makes about two thirds
+   of it, the tails' output conductance the rest, R_d's voltage coefficient 0.1 %. With inputs 960/1 the
+   chopped gain held the window at every corner (cfia bench: 1.9985 / 2.0023 / 1.9980, tt / slow_cold /
+   fast_hot), but the slow_cold INL at V_clamp 0.58 V went to 0.28 % (note 21). The inputs are back at
+   L = 0.5 (480/0.5): gain_chop 2.0001 / 2.0098 / 1.9914 (gain_held 1.992 / 2.001 / 1.983), the
+   divider trim centred on tt: the row misses at slow_cold (+0.49 %) and fast_hot (-0.43 %). The fix (L = 1)
+   needs the Gm1 tails' headroom that note 21 lacks.
+21. **INL at the swing ends: the inputs' L and the fold level (fixed, with little margin).** inl bench,
+   held sweeps of the cfia bench's loop (scratch, +-0.31 V at slow_cold with V_clamp 0.58 V, +-0.19 V at
+   fast_hot with V_clamp 0.42 V, deviation from the end-point line in % of full scale):
+   - slow_cold, V_clamp 0.58 V, inputs 480/1: inl_pct 0.52 %; 960/1: 0.28 %. With ideal tails the held bow
+     fell from -0.43 % to +0.03 %: the Gm1 tail on the HS side lost 1.2 uA (58.9 -> 57.7 uA) as its V_SD
+     fell from 0.76 to 0.19 V at HS = 0.89 V, Gm2's tail 0.8 uA; L = 4 tails cut the losses to 0.8 and 0.4 uA
+     but left the bow at -0.39 %. L = 1 raises the lvt V_SG by 0.04-0.05 V at ss, 0 C (note 16), and that is
+     what the tails lose.
+   - held bows (slow_cold / fast_hot) and held-gain spread over the corners by input size: 960/1 -0.43 /
+     -0.08, 0.55 %; 1440/1 -0.31 / -0.10; 720/0.75 -0.32 / -0.11, 0.9 %; 1080/0.75 -0.23 / -0.14; 600/0.6 -0.21
+     / -, 1.4 %; 480/0.5 -0.14 / -0.25, 2.0 %. No size holds both the gain row and the INL.
+   - fast_hot, V_clamp 0.42 V, 480/0.5 with the fold at 0.21 V: inl_pct 0.275 %: the Gm1 device whose gate
+     is at HS = 0.23 V loses output resistance near its V_dsat. A lower fold fixes it (sinks of 16/4 units,
+     fold 0.16 V: 0.104 %) but lowers the sinks' output resistance under the cascodes, and the injection
+     of note 22 rose to 2.2 uV/mV. Kept: 12/4 units, fold 0.13-0.18 V: inl_pct at V_clamp 0.42 / 0.58 V: tt
+     0.020 / 0.038, slow_cold 0.034 / 0.139, fast_hot 0.130 / 0.066 % (limit 0.15; two corners within 0.02).
+22. **Post-chopper cascode injection (RV-6): attempts before the row held.** cfia bench, inj_*_uv (1 mV on
+   one gate, choppers running), the held part in brackets (scratch, held operating points).
+   - Cascode branches at 10 uA: pair 1 2.31 uV/mV at tt (held 0.36): most of it appears only with the
+     choppers running.
+   - Attempt 1, branches at 6.3 uA: 1.51 / 2.36 / 1.98 (tt / slow_cold / fast_hot; held 0.34 / 0.28 / 1.24).
+     In the ideal-phase sweep (benches/deadtime.sp, note 26) the figure hardly moved between 2 and 4 ns of
+     CH3/CH4 overlap (1.44, 1.42) and rose at 8 ns (2.53): the overlap's length is not the main term.
+   - Attempt 2, pair 1 in strong inversion (W/L 0.4 of before) with pair 2 narrower to keep its V_DS: pair
+     2's margin fell to 0.03 V and the held part rose to 0.80 (tt). Rejected.
+   - Attempt 3, pair 1 in strong inversion on a gate line of its own (a third resistor; pair 3 at L = 2 in
+     place of RB1): 2.17 / 2.28 / 4.67: pair 2's larger drain on the switched nodes and, with the bench's
+     ideal IB, resistor drops that left pairs 2 and 3 at 0.02-0.03 V of margin at fast_hot. Rejected.
+   - One thing at a time (scratch, tt, attempt-1 cells): 50 fF more on ea / eb +0.09, on sp / sq +0.08,
+     500 fF on x or on the fold nodes nothing; CH3's width 1 / 2 / 8 / 32 um: 1.54 / 1.51 / 1.32 / 0.96;
+     CH4's 8 / 32 / 64 um: P2's 0.62 / 0.48 / 0.67 (1.42 at slow_cold at 64). The chopped part falls with
+     the on-resistance of the switches that carry the branch current, to an optimum (CH3 128 um: worse
+     again). The mechanism (the branch current's hand-over between the two switches at each swap) is
+     inferred from these figures, not measured.
+   - Fix: CH3 std 64/0.15, CH4 lvt 32/0.35, pair 3's V_DS raised (RB2). With the 12/4 sinks of note 21,
+     inj_max_uv 1.34 / 1.44 / 1.49 (tt / slow_cold / fast_hot; limit 1.5): met, with little margin at
+     fast_hot, where the sinks' output resistance is lowest (the fold is low for the INL, note 21).
+23. **OC's resting level (RV-7).** Stage 1 has two cascodes on each side of x / OC: DC loop gain 129-138 dB
+   (tdc_db, cfia bench). ocslope bench (the channel at tt, no mismatch, IB_BUF stepped by +-0.25 uA):
+   V(x) - V(OC) about 24 mV at rest, moved +-2.6 mV by the steps; res_pa moved by 0.013 pA:
+   oc_slope_pa_per_mv -0.0025 (the first landing: 0.32 pA/mV, over a hundred times less).
+24. **CH2's on-resistance change (DR-3).** cfia bench, dron_pct (held operating points, OUT 0.16 to 1.46 V;
+   the drop across the phase-A TG over the voltage at the divider's top, so no device name is needed):
+   0.049 % at slow_cold with the 25/100 um TGs, over the 0.03 % budget; with 42/170 um 0.0094 / 0.0289 / 0.0048 % (tt / slow_cold /
+   fast_hot).
+25. **The dip at every swap (RV-5): CH2's PMOS channel charge (found).** Scratch copy of the cfia bench
+   (final cells, 1 ns step, no mismatch), at the A -> B swap, fast_hot: OUT steps up by 20 mV within 1 ns
+   when the phase-A side of CH2 turns off and stays there through the 3 ns dead time; VMID (100 ohm in this
+   bench) swings by -18 / +23 mV in 1 ns spikes; when the phase-B side turns on, OUT falls back to -2.9 mV,
+   which decays within about 50 ns (the loop's 0.7 us time constant plays no part). OUT's step with CH2's
+   PMOS at half width: 7.8 mV; with its NMOS at half width: 20.8 mV; with OUT's load at 20 pF: 11.0 mV. So
+   the step is the PMOS TGs' channel charge (170/0.35 um), about 0.2 pC onto OUT's 10 pF, leaving as they
+   turn off and returning as the other side turns on; VMID's spikes are the VMID-side TGs' charge into
+   the 100 ohm source. OUT's step is 9.5 mV at tt and 2.5 mV at slow_cold; its mean over a period is a few
+   uV (res_uv). With mismatch another term dominates: the loop's unity-gain frequency (130-180 kHz) is
+   above f_chop, so OUT follows the chopped input offset as a square wave of about 4 x V_os (the offset
+   before the choppers). Offset bench (ripple_mv, two periods, 30 samples), mean (lowest-highest): tt 23.1 (12.4-41.5),
+   slow_cold 15.3 (4.1-34.8), fast_hot 39.1 (28.6-56.0) mV. An ADC sampling
+   OUT must average whole chopper periods or filter below 100 kHz.
+26. **Dead time and overlap (DR-7), swept once outside CI.** benches/deadtime.sp, run as
+   `mkdir -p build/deadtime && cd build/deadtime && printf 'set ngbehavior=hsa\nset ng_nomodcheck\nsetcs
+   sourcepath = ( ../.. )\n' > .spiceinit && ngspice -b ../../benches/deadtime.sp` (tt, no mismatch; the
+   phases from bench sources with 0.2 ns edges, so that dead time and overlap move apart). res_uv against the CH1/CH2 dead time (overlap 4 ns):
+   -12.1 / -22.4 / -37.3 uV at 2 / 4 / 8 ns, about -4 uV per ns (with chopdrv's phases, 4.1 ns at tt, the
+   cfia bench gives -2.9 uV: its slower edges); against the CH3/CH4 overlap (dead time 4 ns): -21.3 / -22.4 /
+   -20.9 uV at 2 / 4 / 8 ns, no dependence (no chopper ties x to OC now; DR-7's overlap charge is gone).
+   Pair 1's injection against the overlap: 1.73 / 1.28 / 1.44 uV/mV.
+27. **Results of the fifth cut (final cells).** Figures of the runs listed in the preamble, tt / slow_cold / fast_hot:
+   - offset row (30 samples, 3 sigma about the mean; limit +-4 pA): -1.87..1.19, -2.40..2.06, -2.24..0.27 pA;
+     offset_duty45 the same within 0.002 pA. res_uv (cfia bench, no mismatch; +-25 uV): -2.9 / -10.1 / -2.0.
+     The first landing's -21..19 pA came from CH4 tying x to OC (note 13) and OC's level over a stage-1 gain
+     of about 1000; neither is left (notes 18, 23, 26).
+   - noise bench (chopped estimate): share_cfia_pa 0.94 / 0.77 / 1.29, share_buf_pa 0.021 / 0.021 / 0.022:
+     the CFIA's line, 1.4 pA at fast_hot, is met. Largest at fast_hot: the sinks 0.67 each (white 0.61,
+     chopped 1/f 0.30), the divider halves 0.28 each, the tails 0.28 each, R_d 0.17 each. The channel's row:
+     4.77 / 4.09 / 6.06 pA; at fast_hot R_f (4.61), the bias block (3.45) and hs_opamp (1.37) are the rest.
+   - inl_pct (V_clamp 0.42 / 0.58 V): 0.020 / 0.038, 0.034 / 0.139, 0.130 / 0.066 %.
+   - cfia bench: gain_chop 2.0001 / 2.0098 / 1.9914 (row missed at slow_cold and fast_hot, note 20);
+     gain_held 1.992 / 2.001 / 1.983; inj_max_uv 1.34 / 1.44 / 1.49; dron_pct 0.0094 / 0.0289 / 0.0048;
+     pm_cfia_deg 88.5 / 89.7 / 86.8; fu_khz 148 / 130 / 164; tdc_db 138 / 129 / 134; idd_ua 303.9 / 305.6 /
+     302.3 (cfia about 254 uA, 4 uA over its 250 uA line of the architecture, and outbuf about 50 of its 120:
+     re-split within the 370 uA of the cfia_supply row, which holds).
+   - ocslope (tt): -0.0025 pA/mV. stab: pm_cfia_deg 88.4 / 89.1 / 87.5, pm_hs_deg 69.5 / 75.0 / 58.8.
+     ac: 44.6 / 30.5 / 75.1 kHz. clamp: tz 25.00 / 30.92 / 18.56 MOhm (transimpedance_tt 25.00 at tt).
+     power (tt): 0.864 mW (480 uA of the channel's 600).
+   - step (10 samples): shift_pa at most 0.53 / 0.95 / 0.34 pA; step_drift_pa at most 0.003 / 0.142 / 0.001.
+   - offset bench ripple_mv: note 25. Cascode branch current, 20 mismatch samples (scratch, cfia bench):
+     5.95 +- 0.87 uA (tt), 6.99 +- 0.99 uA (slow_cold).
+   - 56 devices.
+   Not run with the final cells: the crossings of the specification's ranges, the startup, vmid, hs, hsrf
+   and chopdrv benches (their blocks are unchanged here), and signoff/cfia.toml as a whole.
+
 ## Where the channel's residual offset comes from
 
 This note diagnoses the problem and changes no cell. It uses the cells as committed at d6ba571 and the
