@@ -35,12 +35,12 @@ XMNB nbd nbg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad={12*0.29} as={12*0.
 * its cascode, lvt 100/1 at 5 uA: near pair 3's density (100/1 at 6.3 uA)
 XMNBc nbg vbn3 nbd VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad={100*0.29} as={100*0.29} pd={2*(100+0.29)} ps={2*(100+0.29)} nf=1
 * RB1 (0.046 V) puts the fold (0.13-0.18 V) about 0.04 V above the sinks' V_dsat: low, so that Gm1's drain
-* stays saturated with its gate at HS = 0.23 V (fast_hot INL); RB2 (0.41 V) sets pair 3's V_DS: 5 uA*RB2 less
+* stays saturated with its gate at HS = 0.23 V (fast_hot INL); RB2 (0.43 V) sets pair 3's V_DS: 5 uA*RB2 less
 * the std - lvt V_GS difference of pairs 2 and 3; res_high_po w 1 (300 + 317.7 ohm/um). The bias block's
 * current falls with its res_high_po, so the drops hold over the res corners in the channel; with the cfia
 * bench's ideal 5 uA they move with the res corner
 XRB1 vbn3 nbg VSS sky130_fd_pr__res_high_po w=1 l=28
-XRB2 IB vbn3 VSS sky130_fd_pr__res_high_po w=1 l=256
+XRB2 IB vbn3 VSS sky130_fd_pr__res_high_po w=1 l=272
 * 1:1 copy of IB into the tails' reference, cascoded like XMNB so that its V_DS is the sinks' too (the
 * cascode branches carry the small difference sinks - 2 tails: a copy error of 1 % moves it by about 20 %;
 * 20 mismatch samples at tt gave 6.5 uA +- 1.15 uA, scratch)

@@ -2,7 +2,7 @@
 * PMOS-input common-source stage (gate = IN = the CFIA's OC): standard PMOS like the CFIA's load mirror
 * (std 200/1 at 6.3 uA), at twice its current density, so OC rests 15-36 mV under the mirror diode's level x
 * (channel operating points) and the OC-side cascode P2 keeps its margin at fast_hot. Stage 1's gain is now
-* far above 10^4 (DC loop gain 129-138 dB), so OC - x no longer sets the offset (ocslope bench).
+* far above 10^4 (DC loop gain 123-139 dB), so OC - x no longer sets the offset (ocslope bench).
 * NMOS current-source load from IB; C_m with a nulling resistor from OUT to IN.
 * f_u = (Gm2/2) / (2 pi C_m): 130-180 kHz with the CFIA's R_d of 13.3 kohm and C_m = 40 pF (the ceiling);
 * output pole gm_p / (2 pi C_L) with C_L = 10 pF: about 14 MHz (hand estimate; PM 87-90 deg, cfia bench).

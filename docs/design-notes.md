@@ -464,7 +464,8 @@ cells/outbuf.spice as committed with this note.
      but left the bow at -0.39 %. L = 1 raises the lvt V_SG by 0.04-0.05 V at ss, 0 C (note 16), and that is
      what the tails lose.
    - held bows (slow_cold / fast_hot) and held-gain spread over the corners by input size: 960/1 -0.43 /
-     -0.08, 0.55 %; 1440/1 -0.31 / -0.10; 720/0.75 -0.32 / -0.11, 0.9 %; 1080/0.75 -0.23 / -0.14; 600/0.6 -0.21
+     -0.08, 0.55 %; 1440/1 -0.31 / -0.10; 720/0.75 -0.32 / -0.11, 0.9 %; 1080/0.75 -0.23 / -0.14;
+     600/0.6 -0.21
      / -, 1.4 %; 480/0.5 -0.14 / -0.25, 2.0 %. No size holds both the gain row and the INL.
    - fast_hot, V_clamp 0.42 V, 480/0.5 with the fold at 0.21 V: inl_pct 0.275 %: the Gm1 device whose gate
      is at HS = 0.23 V loses output resistance near its V_dsat. A lower fold fixes it (sinks of 16/4 units,
@@ -489,17 +490,20 @@ cells/outbuf.spice as committed with this note.
      the on-resistance of the switches that carry the branch current, to an optimum (CH3 128 um: worse
      again). The mechanism (the branch current's hand-over between the two switches at each swap) is
      inferred from these figures, not measured.
-   - Fix: CH3 std 64/0.15, CH4 lvt 32/0.35, pair 3's V_DS raised (RB2). With the 12/4 sinks of note 21,
-     inj_max_uv 1.34 / 1.44 / 1.49 (tt / slow_cold / fast_hot; limit 1.5): met, with little margin at
-     fast_hot, where the sinks' output resistance is lowest (the fold is low for the INL, note 21).
-23. **OC's resting level (RV-7).** Stage 1 has two cascodes on each side of x / OC: DC loop gain 129-138 dB
+   - Fix: CH3 std 64/0.15, CH4 lvt 32/0.35, pair 3's V_DS raised (RB2 0.37 -> 0.43 V). With the 12/4 sinks
+     of note 21 and RB2 at 0.41 V: inj_max_uv 1.34 / 1.44 / 1.49 (tt / slow_cold / fast_hot); at 0.43 V:
+     1.32 / 1.45 / 1.32 (limit 1.5), the fast_hot figure (pair 1, where the sinks' output resistance is
+     lowest) down and the slow_cold one (P2) unchanged. The cost is pair 1's margin in the cfia bench at
+     slow_cold (ideal 5 uA, res high: 0.02 V; 0.11 V in the channel), where res_uv went from -10.1 to
+     -18.4 uV and tdc_db from 129 to 123 dB.
+23. **OC's resting level (RV-7).** Stage 1 has two cascodes on each side of x / OC: DC loop gain 123-139 dB
    (tdc_db, cfia bench). ocslope bench (the channel at tt, no mismatch, IB_BUF stepped by +-0.25 uA):
-   V(x) - V(OC) about 24 mV at rest, moved +-2.6 mV by the steps; res_pa moved by 0.013 pA:
-   oc_slope_pa_per_mv -0.0025 (the first landing: 0.32 pA/mV, over a hundred times less).
+   V(x) - V(OC) about 24 mV at rest, moved +-2.6 mV by the steps; res_pa moved by about 0.01 pA:
+   oc_slope_pa_per_mv -0.0019 (the first landing: 0.32 pA/mV, over a hundred times less).
 24. **CH2's on-resistance change (DR-3).** cfia bench, dron_pct (held operating points, OUT 0.16 to 1.46 V;
    the drop across the phase-A TG over the voltage at the divider's top, so no device name is needed):
-   0.049 % at slow_cold with the 25/100 um TGs, over the 0.03 % budget; with 42/170 um 0.0094 / 0.0289 / 0.0048 % (tt / slow_cold /
-   fast_hot).
+   0.049 % at slow_cold with the 25/100 um TGs, over the 0.03 % budget; with 42/170 um 0.0094 / 0.0289 /
+   0.0048 % (tt / slow_cold / fast_hot).
 25. **The dip at every swap (RV-5): CH2's PMOS channel charge (found).** Scratch copy of the cfia bench
    (final cells, 1 ns step, no mismatch), at the A -> B swap, fast_hot: OUT steps up by 20 mV within 1 ns
    when the phase-A side of CH2 turns off and stays there through the 3 ns dead time; VMID (100 ohm in this
@@ -511,20 +515,22 @@ cells/outbuf.spice as committed with this note.
    the 100 ohm source. OUT's step is 9.5 mV at tt and 2.5 mV at slow_cold; its mean over a period is a few
    uV (res_uv). With mismatch another term dominates: the loop's unity-gain frequency (130-180 kHz) is
    above f_chop, so OUT follows the chopped input offset as a square wave of about 4 x V_os (the offset
-   before the choppers). Offset bench (ripple_mv, two periods, 30 samples), mean (lowest-highest): tt 23.1 (12.4-41.5),
-   slow_cold 15.3 (4.1-34.8), fast_hot 39.1 (28.6-56.0) mV. An ADC sampling
-   OUT must average whole chopper periods or filter below 100 kHz.
+   before the choppers). Offset bench (ripple_mv, two periods, 30 samples), mean (lowest-highest): RIPPLE.
+   An ADC sampling OUT must average whole chopper periods or filter below 100 kHz.
 26. **Dead time and overlap (DR-7), swept once outside CI.** benches/deadtime.sp, run as
    `mkdir -p build/deadtime && cd build/deadtime && printf 'set ngbehavior=hsa\nset ng_nomodcheck\nsetcs
    sourcepath = ( ../.. )\n' > .spiceinit && ngspice -b ../../benches/deadtime.sp` (tt, no mismatch; the
-   phases from bench sources with 0.2 ns edges, so that dead time and overlap move apart). res_uv against the CH1/CH2 dead time (overlap 4 ns):
-   -12.1 / -22.4 / -37.3 uV at 2 / 4 / 8 ns, about -4 uV per ns (with chopdrv's phases, 4.1 ns at tt, the
-   cfia bench gives -2.9 uV: its slower edges); against the CH3/CH4 overlap (dead time 4 ns): -21.3 / -22.4 /
-   -20.9 uV at 2 / 4 / 8 ns, no dependence (no chopper ties x to OC now; DR-7's overlap charge is gone).
-   Pair 1's injection against the overlap: 1.73 / 1.28 / 1.44 uV/mV.
-27. **Results of the fifth cut (final cells).** Figures of the runs listed in the preamble, tt / slow_cold / fast_hot:
-   - offset row (30 samples, 3 sigma about the mean; limit +-4 pA): -1.87..1.19, -2.40..2.06, -2.24..0.27 pA;
-     offset_duty45 the same within 0.002 pA. res_uv (cfia bench, no mismatch; +-25 uV): -2.9 / -10.1 / -2.0.
+   phases from bench sources with 0.2 ns edges, so that dead time and overlap move apart). res_uv against
+   the CH1/CH2 dead time (overlap 4 ns): -12.1 / -21.1 / -37.9 uV at 2 / 4 / 8 ns, about -4 uV per ns
+   (with chopdrv's phases, 4.1 ns at tt, the cfia bench gives -2.9 uV: its edges are slower); against the
+   CH3/CH4 overlap (dead time 4 ns): -21.9 / -21.1 / -21.0 uV at 2 / 4 / 8 ns, no dependence (no chopper
+   ties x to OC now; DR-7's overlap charge is gone). Pair 1's injection against the overlap: 0.55 / 1.31 /
+   1.30 uV/mV. The dead-time term is of the size of what is left in res_uv (chopdrv's dead time is
+   3.1-6.2 ns over the corners); it was not split from the rest at slow_cold.
+27. **Results of the fifth cut (final cells).** Figures of the runs listed in the preamble, tt /
+   slow_cold / fast_hot:
+   - offset row (30 samples, 3 sigma about the mean; limit +-4 pA): -1.86..1.18, -2.47..2.00, FH_OFFSET pA;
+     offset_duty45 the same within 0.002 pA. res_uv (cfia bench, no mismatch; +-25 uV): -2.9 / -18.4 / -1.9.
      The first landing's -21..19 pA came from CH4 tying x to OC (note 13) and OC's level over a stage-1 gain
      of about 1000; neither is left (notes 18, 23, 26).
    - noise bench (chopped estimate): share_cfia_pa 0.94 / 0.77 / 1.29, share_buf_pa 0.021 / 0.021 / 0.022:
@@ -533,11 +539,11 @@ cells/outbuf.spice as committed with this note.
      4.77 / 4.09 / 6.06 pA; at fast_hot R_f (4.61), the bias block (3.45) and hs_opamp (1.37) are the rest.
    - inl_pct (V_clamp 0.42 / 0.58 V): 0.020 / 0.038, 0.034 / 0.139, 0.130 / 0.066 %.
    - cfia bench: gain_chop 2.0001 / 2.0098 / 1.9914 (row missed at slow_cold and fast_hot, note 20);
-     gain_held 1.992 / 2.001 / 1.983; inj_max_uv 1.34 / 1.44 / 1.49; dron_pct 0.0094 / 0.0289 / 0.0048;
-     pm_cfia_deg 88.5 / 89.7 / 86.8; fu_khz 148 / 130 / 164; tdc_db 138 / 129 / 134; idd_ua 303.9 / 305.6 /
-     302.3 (cfia about 254 uA, 4 uA over its 250 uA line of the architecture, and outbuf about 50 of its 120:
+     gain_held 1.992 / 2.001 / 1.983; inj_max_uv 1.32 / 1.45 / 1.32; dron_pct 0.0094 / 0.0289 / 0.0048;
+     pm_cfia_deg 88.5 / 89.7 / 86.8; fu_khz 149 / 131 / 165; tdc_db 139 / 123 / 136; idd_ua 303.9 / 305.6 /
+     302.4 (cfia about 254 uA, 4 uA over its 250 uA line of the architecture, and outbuf about 50 of its 120:
      re-split within the 370 uA of the cfia_supply row, which holds).
-   - ocslope (tt): -0.0025 pA/mV. stab: pm_cfia_deg 88.4 / 89.1 / 87.5, pm_hs_deg 69.5 / 75.0 / 58.8.
+   - ocslope (tt): -0.0019 pA/mV. stab: pm_cfia_deg 88.4 / 89.1 / 87.5, pm_hs_deg 69.5 / 75.0 / 58.8.
      ac: 44.6 / 30.5 / 75.1 kHz. clamp: tz 25.00 / 30.92 / 18.56 MOhm (transimpedance_tt 25.00 at tt).
      power (tt): 0.864 mW (480 uA of the channel's 600).
    - step (10 samples): shift_pa at most 0.53 / 0.95 / 0.34 pA; step_drift_pa at most 0.003 / 0.142 / 0.001.
