@@ -505,7 +505,7 @@ cells/outbuf.spice as committed with this note.
    0.049 % at slow_cold with the 25/100 um TGs, over the 0.03 % budget; with 42/170 um 0.0094 / 0.0289 /
    0.0048 % (tt / slow_cold / fast_hot).
 25. **The dip at every swap (RV-5): CH2's PMOS channel charge (found).** Scratch copy of the cfia bench
-   (final cells, 1 ns step, no mismatch), at the A -> B swap, fast_hot: OUT steps up by 20 mV within 1 ns
+   (cells before the last RB2 step, CH2 as now; 1 ns step, no mismatch), at the A -> B swap, fast_hot: OUT steps up by 20 mV within 1 ns
    when the phase-A side of CH2 turns off and stays there through the 3 ns dead time; VMID (100 ohm in this
    bench) swings by -18 / +23 mV in 1 ns spikes; when the phase-B side turns on, OUT falls back to -2.9 mV,
    which decays within about 50 ns (the loop's 0.7 us time constant plays no part). OUT's step with CH2's
@@ -515,7 +515,8 @@ cells/outbuf.spice as committed with this note.
    the 100 ohm source. OUT's step is 9.5 mV at tt and 2.5 mV at slow_cold; its mean over a period is a few
    uV (res_uv). With mismatch another term dominates: the loop's unity-gain frequency (130-180 kHz) is
    above f_chop, so OUT follows the chopped input offset as a square wave of about 4 x V_os (the offset
-   before the choppers). Offset bench (ripple_mv, two periods, 30 samples), mean (lowest-highest): RIPPLE.
+   before the choppers). Offset bench (ripple_mv, two periods, 30 samples), mean (lowest-highest): tt
+   23.0 (12.5-41.5), slow_cold 15.3 (4.1-34.8), fast_hot 39.1 (28.6-56.0) mV.
    An ADC sampling OUT must average whole chopper periods or filter below 100 kHz.
 26. **Dead time and overlap (DR-7), swept once outside CI.** benches/deadtime.sp, run as
    `mkdir -p build/deadtime && cd build/deadtime && printf 'set ngbehavior=hsa\nset ng_nomodcheck\nsetcs
@@ -529,7 +530,7 @@ cells/outbuf.spice as committed with this note.
    3.1-6.2 ns over the corners); it was not split from the rest at slow_cold.
 27. **Results of the fifth cut (final cells).** Figures of the runs listed in the preamble, tt /
    slow_cold / fast_hot:
-   - offset row (30 samples, 3 sigma about the mean; limit +-4 pA): -1.86..1.18, -2.47..2.00, FH_OFFSET pA;
+   - offset row (30 samples, 3 sigma about the mean; limit +-4 pA): -1.86..1.18, -2.47..2.00, -2.22..0.27 pA;
      offset_duty45 the same within 0.002 pA. res_uv (cfia bench, no mismatch; +-25 uV): -2.9 / -18.4 / -1.9.
      The first landing's -21..19 pA came from CH4 tying x to OC (note 13) and OC's level over a stage-1 gain
      of about 1000; neither is left (notes 18, 23, 26).
@@ -545,10 +546,10 @@ cells/outbuf.spice as committed with this note.
      re-split within the 370 uA of the cfia_supply row, which holds).
    - ocslope (tt): -0.0019 pA/mV. stab: pm_cfia_deg 88.4 / 89.1 / 87.5, pm_hs_deg 69.5 / 75.0 / 58.8.
      ac: 44.6 / 30.5 / 75.1 kHz. clamp: tz 25.00 / 30.92 / 18.56 MOhm (transimpedance_tt 25.00 at tt).
-     power (tt): 0.864 mW (480 uA of the channel's 600).
-   - step (10 samples): shift_pa at most 0.53 / 0.95 / 0.34 pA; step_drift_pa at most 0.003 / 0.142 / 0.001.
-   - offset bench ripple_mv: note 25. Cascode branch current, 20 mismatch samples (scratch, cfia bench):
-     5.95 +- 0.87 uA (tt), 6.99 +- 0.99 uA (slow_cold).
+     power (tt): 0.863 mW (480 uA of the channel's 600).
+   - step (10 samples): shift_pa at most 0.53 / 0.95 / 0.34 pA; step_drift_pa at most 0.004 / 0.142 / 0.001.
+   - offset bench ripple_mv: note 25. Cascode branch current, 20 mismatch samples (scratch, cfia bench,
+     cells before the last RB2 step): 5.95 +- 0.87 uA (tt), 6.99 +- 0.99 uA (slow_cold).
    - 56 devices.
    Not run with the final cells: the crossings of the specification's ranges, the startup, vmid, hs, hsrf
    and chopdrv benches (their blocks are unchanged here), and signoff/cfia.toml as a whole.
