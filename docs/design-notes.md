@@ -505,8 +505,8 @@ cells/outbuf.spice as committed with this note.
    0.049 % at slow_cold with the 25/100 um TGs, over the 0.03 % budget; with 42/170 um 0.0094 / 0.0289 /
    0.0048 % (tt / slow_cold / fast_hot).
 25. **The dip at every swap (RV-5): CH2's PMOS channel charge (found).** Scratch copy of the cfia bench
-   (cells before the last RB2 step, CH2 as now; 1 ns step, no mismatch), at the A -> B swap, fast_hot: OUT steps up by 20 mV within 1 ns
-   when the phase-A side of CH2 turns off and stays there through the 3 ns dead time; VMID (100 ohm in this
+   (cells before the last RB2 step, CH2 as now; 1 ns step, no mismatch), at the A -> B swap, fast_hot:
+   OUT steps up by 20 mV within 1 ns when the phase-A side of CH2 turns off and stays there through the 3 ns dead time; VMID (100 ohm in this
    bench) swings by -18 / +23 mV in 1 ns spikes; when the phase-B side turns on, OUT falls back to -2.9 mV,
    which decays within about 50 ns (the loop's 0.7 us time constant plays no part). OUT's step with CH2's
    PMOS at half width: 7.8 mV; with its NMOS at half width: 20.8 mV; with OUT's load at 20 pF: 11.0 mV. So
