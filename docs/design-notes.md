@@ -508,13 +508,13 @@ cells/outbuf.spice as committed with this note.
    (cells before the last RB2 step, CH2 as now; 1 ns step, no mismatch), at the A -> B swap, fast_hot: OUT
    steps up by 20 mV within 1 ns when the phase-A side of CH2 turns off and stays there through the 3 ns dead
    time; VMID (100 ohm in this bench) swings by -18 / +23 mV in 1 ns spikes; when the phase-B side turns on,
-   OUT falls back to -2.9 mV, which decays within about 50 ns (the loop's 0.7 us time constant plays no
+   OUT falls back to -2.9 mV, which decays within about 50 ns (the loop's time constant, about 1 us, plays no
    part). OUT's step with CH2's PMOS at half width: 7.8 mV; with its NMOS at half width: 20.8 mV; with OUT's
    load at 20 pF: 11.0 mV. So the step is the PMOS TGs' channel charge (170/0.35 um), about 0.2 pC onto OUT's
    10 pF, leaving as they turn off and returning as the other side turns on; VMID's spikes are the VMID-side
    TGs' charge into the 100 ohm source. OUT's step is 9.5 mV at tt and 2.5 mV at slow_cold; its mean over a
    period is a few uV (res_uv). With mismatch another term dominates: the loop's unity-gain frequency
-   (130-180 kHz) is above f_chop, so OUT follows the chopped input offset as a square wave of about 4 x V_os
+   (130-180 kHz) is above f_chop, so OUT follows the chopped input offset as a square wave of about 4 x V_os (est.)
    (the offset before the choppers). Offset bench (ripple_mv, two periods, 30 samples), mean
    (lowest-highest): tt 23.0 (12.5-41.5), slow_cold 15.3 (4.1-34.8), fast_hot 39.1 (28.6-56.0) mV. An ADC
    sampling OUT must average whole chopper periods or filter below 100 kHz.
