@@ -43,7 +43,7 @@ XRB1 vbn3 nbg VSS sky130_fd_pr__res_high_po w=1 l=28
 XRB2 IB vbn3 VSS sky130_fd_pr__res_high_po w=1 l=272
 * 1:1 copy of IB into the tails' reference, cascoded like XMNB so that its V_DS is the sinks' too (the
 * cascode branches carry the small difference sinks - 2 tails: a copy error of 1 % moves it by about 20 %;
-* 20 mismatch samples at tt gave 6.5 uA +- 1.15 uA, scratch)
+* 20 mismatch samples gave 5.95 +- 0.87 uA at tt, 6.99 +- 0.99 uA at slow_cold, scratch)
 XMN2 n2d nbg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)} nf=1
 XMN2c CBP vbn3 n2d VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad={100*0.29} as={100*0.29} pd={2*(100+0.29)} ps={2*(100+0.29)} nf=1
 * tails' reference diode, std PMOS 66.67/2 at 5 uA (tails 12x its W: 60 uA), weak inversion
