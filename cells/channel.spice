@@ -22,7 +22,7 @@ xhs   VCLAMP IN HSD IBHS PBHS PBFHS NRDY VDD VSS hs_opamp
 xhsf  PBHS PBFHS FEN VDD VSS hs_tailf
 xrf   HS IN VSS hs_rf
 * instrumentation amplifier and its output stage (OC is the folded cascode's output)
-xcfia HS VCLAMP_S OUT VMID OC PA PAB PB PBB QA QAB QB QBB IBCF VDD VSS cfia
+xcfia HS VCLAMP_S OUT VMID OC PA PAB PB PBB QA QAB QB QBB IBCF IBCF IBCF CBP CBP CBP VDD VSS cfia
 xbuf  OC OUTD IBBUF VDD VSS outbuf
 * references and phases
 xvmid VMID IBVM VDD VSS vmid
