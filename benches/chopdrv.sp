@@ -8,6 +8,9 @@
 * Figures are integrals of 0/1 indicators (B sources in the bench), so no measure can fail:
 *   dead  = time with PA and PB both below VDD/2;  overlap = time with QA and QB both above VDD/2;
 *   skew  = time with a line and its complement on the same side of VDD/2 (PA/PAB and PB/PBB).
+*   ff_gap = time, at each rising and falling CLK edge, with both latches of the divider's flip-flop
+*   opaque (PH1 and PH2 low, PH1B and PH2B high): the phases that keep the flip-flop from racing through
+*   must never overlap, so each edge must show a gap.
 
 .param tp=5u tr=5n
 vdd1 s1 0 {vdd}
@@ -64,6 +67,8 @@ bska1 ska1 0 v = u(v(pa1)-{vdd/2})*u(v(pab1)-{vdd/2}) + u({vdd/2}-v(pa1))*u({vdd
 bskb1 skb1 0 v = u(v(pb1)-{vdd/2})*u(v(pbb1)-{vdd/2}) + u({vdd/2}-v(pb1))*u({vdd/2}-v(pbb1))
 bska2 ska2 0 v = u(v(pa2)-{vdd/2})*u(v(pab2)-{vdd/2}) + u({vdd/2}-v(pa2))*u({vdd/2}-v(pab2))
 bskb2 skb2 0 v = u(v(pb2)-{vdd/2})*u(v(pbb2)-{vdd/2}) + u({vdd/2}-v(pb2))*u({vdd/2}-v(pbb2))
+bgp1 gp1 0 v = u({vdd/2}-v(x1.ph1))*u(v(x1.ph1b)-{vdd/2})*u({vdd/2}-v(x1.ph2))*u(v(x1.ph2b)-{vdd/2})
+bgp2 gp2 0 v = u({vdd/2}-v(x2.ph1))*u(v(x2.ph1b)-{vdd/2})*u({vdd/2}-v(x2.ph2))*u(v(x2.ph2b)-{vdd/2})
 bha1 ha1 0 v = u(v(pa1)-{vdd/2})
 bhb1 hb1 0 v = u(v(pb1)-{vdd/2})
 bha2 ha2 0 v = u(v(pa2)-{vdd/2})
@@ -75,13 +80,14 @@ brv3 rv3 0 v = u({vdd/2}-v(pa3)) + u({vdd/2}-v(qa3)) + u(v(pb3)-{vdd/2}) + u(v(q
 
 .control
 set num_threads=1
-save v(dd1) v(dd2) v(ov1) v(ov2) v(ska1) v(skb1) v(ska2) v(skb2) v(ha1) v(hb1) v(ha2) v(hb2) v(hb3) v(rv1) v(rv3) i(vdd1)
+save v(gp1) v(gp2) v(dd1) v(dd2) v(ov1) v(ov2) v(ska1) v(skb1) v(ska2) v(skb2) v(ha1) v(hb1) v(ha2) v(hb2) v(hb3) v(rv1) v(rv3) i(vdd1)
 tran 0.1n 48u 0 5n
 let dmin = 1
 let dmax = 0
 let omin = 1
 let omax = 0
 let skw = 0
+let gmin = 1
 let k = 0
 while k lt 7
   let t1 = 16e-6 + k*5e-6
@@ -99,6 +105,19 @@ while k lt 7
   let omin = min(omin, min(oa, ob))
   let omax = max(omax, max(oa, ob))
   let skw = max(skw, max(max(s1, s2), max(s3, s4)))
+  meas tran ga integ v(gp1) from=$&t1 to=$&t2
+  meas tran gb integ v(gp2) from=$&t1 to=$&t2
+  let gmin = min(gmin, min(ga, gb))
+  if k lt 6
+*   the falling edge after this rising one (the last rising edge has none in the run)
+    let t3 = t1 + 2.5e-6
+    let t4 = t3 + 300e-9
+    meas tran gc integ v(gp1) from=$&t3 to=$&t4
+    let t3 = t1 + 2.25e-6
+    let t4 = t3 + 300e-9
+    meas tran gd integ v(gp2) from=$&t3 to=$&t4
+    let gmin = min(gmin, min(gc, gd))
+  end
   let k = k + 1
 end
 * duty: high times of PA and PB over two chopper periods (16.5 to 36.5 us), each divided by two
@@ -125,6 +144,8 @@ let overlap_ns_min = omin*1e9
 let overlap_ns_max = omax*1e9
 let duty_err_ns = derr*1e9
 let skew_ns = skw*1e9
+let ff_gap_ns = gmin*1e9
+print ff_gap_ns
 print dead_ns_min dead_ns_max overlap_ns_min overlap_ns_max duty_err_ns skew_ns rst_ok idd_ua
 .endc
 .end

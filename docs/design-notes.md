@@ -811,6 +811,24 @@ and 104 uV (5.7, 4.2 and 8.3 pA).
   fast_hot. Fix: L = 1.4 (0.42 wide): 4.1 ns tt, 3.1 ns fast_hot, 6.2 ns slow_cold.
 - QA/QB are taken from the same break-before-make core as PA/PB (QA = NOT nB, QB = NOT nA), so the
   make-before-break overlap equals the dead time and both stay inside 2-8 ns together.
+- **The divider toggled on a falling clock edge in one mismatch sample.** Failure: in the channel's offset
+  runs at tt (30 samples, `signoff sim signoff/clamp.toml offset --corner tt --samples 30`, schematic, with
+  the fifth-cut CFIA and the filtered headstage tail), sample 30 read res_pa = -24.5 pA while its own 45 %
+  clock run read -0.42 pA and the other 29 samples -2.2 to +1.2 pA. Its waveform (the run's deck rerun outside signoff
+  with the divider's nodes saved, in ngspice's HSPICE-compatible mode as signoff runs it) showed the
+  phases swapping at 17.5, 20.0 and 22.5 us: a swap at the falling CLK edge of 19.5 us as well as at the
+  rising ones. Cause: the master and slave latches of the toggle flip-flop took CK and CKB straight from the
+  input buffer, and CKB leads CK by one inverter, so at every falling CLK edge CKB rose (master opening)
+  while CK was still high (slave still open). For that moment QS ran through both latches; it normally lost
+  the race, but in this draw the path was fast enough to flip QS. Fix: the latches take two non-overlapping
+  phases, PH2 (master) while CLK is low and PH1 (slave) while CLK is high, from a cross-coupled NOR pair with
+  L = 0.5 buffers, so neither latch opens before the other has closed. The chopdrv bench prints the gap with
+  both latches opaque at every rising and falling edge (row chop_ff_gap, at least 0.1 ns): 0.20 / 0.29 /
+  0.15 ns at tt / slow_cold / fast_hot (`signoff sim signoff/clamp.toml chopdrv --corner C`); with
+  minimum-length buffers it was 0.08 / 0.13 / 0.06 ns. The offset runs after the fix, 30 samples a corner:
+  res_pa mean and 3-sigma band -0.46 (-2.16..1.24) pA at tt, -0.28 (-2.78..2.22) at slow_cold, -1.12
+  (-2.42..0.18) at fast_hot, no outlier. The new draws are not the old sample 30's (the added devices move
+  the draws), so the fix rests on the flip-flop's structure, not on that one sample.
 
 ### vmid
 - **The follower's loop could not be opened at the cell's ports** (VMID is both output and feedback).
