@@ -2,9 +2,14 @@
 # Every figure is made by ngspice on the kit's models; signoff supplies them per corner.
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+# the Python that has the klayout module (the machine's $PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# drawn cells, each built by layout/cfia.py into build/gds: the flow's test cell and the device sweep
+# (cfia joins them when it is drawn)
+LAYOUTS := cfia_tc cfia_dev
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff typical plots clean
+.PHONY: test pytest signoff layout layout-png typical plots clean
 
 # The test command of the README (and of CI): measurement tests, then every configuration, whole.
 test: pytest signoff
@@ -12,8 +17,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+# The drawn cells' GDS (never committed); CI builds them before sign-off.
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/cfia.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/cfia.py $* $@
+
+# The layout's picture in docs/img (outside CI).
+layout-png: build/gds/cfia_tc.gds
+	$(KLAYOUT_PYTHON) layout/png.py $< docs/img/cfia_tc_layout.png 900
 
 # The channel's main job at typical: the model cell under two clamp levels, figures printed.
 typical:
