@@ -460,9 +460,9 @@ def draw_testcell(s):
 # Every device kind of the CFIA at the finger sizes that its drawing will use: (model, finger w,
 # l, fingers, dummies) in nm, and res_high_po segments (w, l). Drawn each in its ring by draw_devices.
 FINGERS = [
-    ("pfet_01v8_lvt", 10000, 500, 4, False),   # Gm unit (W 40 of 160)
-    ("pfet_01v8", 19000, 2000, 2, True),       # tail (W 38 of 342)
-    ("nfet_01v8", 23500, 4000, 2, True),       # sink (W 47 of 188)
+    ("pfet_01v8_lvt", 10000, 500, 4, False),   # Gm unit (W 40, a quarter of 160)
+    ("pfet_01v8", 21375, 2000, 2, True),       # tail (2 of its 16 fingers of 21.375)
+    ("nfet_01v8", 23500, 4000, 2, True),       # sink (2 of its 8 fingers of 23.5)
     ("nfet_01v8", 20000, 4000, 1, False),      # IB diode, legs
     ("nfet_01v8", 5000, 500, 1, False),        # IB diode's cascode
     ("nfet_01v8", 3200, 5000, 1, False),       # NMOS cascode bias diode
