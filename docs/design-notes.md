@@ -160,7 +160,7 @@ copy of a bench's generated deck changed by hand outside the project, as the not
   compatibility mode) settled the loop at HS = 2.7 V at slow_cold; 'when tdb=0' found nothing.
 - Fix: .nodeset of HS and IN at V_clamp in the bench. The stab bench (whole channel) did not show it.
 
-### White noise, device by device (open at fast_hot)
+### White noise, device by device (open at fast_hot; closed by the fourth cut, below)
 - Per-device noise at 100 kHz, fast_hot, second cut (noise ... 1 at one point): the pair 5.1 nV/rtHz a
   side (49 % of e_n^2); the bias PMOS diode PB 3.6 nV (13 %), its NMOS copy 1.5 and the VNL diode 1.4:
   bias noise reaches the input because the common mode is not cancelled at 100 kHz behind the slow
@@ -170,7 +170,7 @@ copy of a bench's generated deck changed by hand outside the project, as the not
   49 uA a side, moderate inversion). Next: a wider pair (2000/2 a side, same area: gm/I up ~40 %, but
   the white drop moves the 1/f corner up), and a filter on the bias node PB.
 
-### How the bias block's noise reached the channel input (found; not yet fixed in hs_opamp)
+### How the bias block's noise reached the channel input (found here; fixed by the fourth cut, below)
 - Symptom: the channel's noise row at fast_hot had 3.48 pA from the bias block, all of it through
   hs_opamp's IB (feeding the other blocks from a noiseless source changed nothing).
 - Cause, by AC injection in the closed headstage loop (tt): a current into IB reaches the input as
@@ -191,6 +191,136 @@ copy of a bench's generated deck changed by hand outside the project, as the not
   1 kHz (tau ~ 0.16 ms, start-up far beyond 50 us).
 - Bench: with the tail degenerated, the hs bench's headstage loop found the false operating point
   (IN at -0.5 MV) in ngspice's HSPICE-compatible mode; the nodeset now also guesses hso, X and TAIL.
+
+### Fourth cut: the tail's gate low-passed, a larger input pair, a power-up input clamp (RV-2, RV-4, RV-8)
+Figures are on the schematic, from `signoff sim signoff/clamp.toml BENCH --corner tt,slow_cold,fast_hot`
+on the committed cells unless a line says scratch (a copy of a bench or of hs_opamp's part-A circuit, changed
+as it says, run with ngspice under the same corner header).
+
+**What changed.** hs_tailf, a cell of its own beside hs_opamp, low-passes the tail's gate: PB (the PMOS
+bias diode) reaches the tail's gate PBF through 30 pfet_01v8_lvt 0.42/20 in series (gates on VSS, triode at
+V_DS ~ 0), and PBF sits on ~146 pF to VDD (the cell's MOS capacitors and MIM above them, 106-110 pF, and the tail's own
+gates, ~36 pF). Its time constant in the channel is 3.0 / 4.9 / 12 ms (fast_hot / tt / slow_cold, from the
+decay in the stepmem bench); the cell alone has its corner at 78.9 / 45.0 / 14.5 Hz (hs bench, row
+tailf_corner <= 100 Hz), and the tail's gates lower it to about 53 / 32 / 13 Hz. A switch
+bypasses it while FEN is low; the bias block raises FEN once its ready timer has run and RST_N is high. The
+input pair is two 1000/4 a side (was one); the tail two 640/8 (x20; was 608/4, x19); PB's diode 64/8; the
+sinks 403/12 over 4.13 kOhm (x12.1; the cascodes carry 7.2-8.1 uA, the sinks being in their knee). An NMOS switch (XSH) ties INN to INP while the bias
+is not ready. hs_opamp gained the ports PB, PBF and NRDY, and bias gained RST_N, FEN and NRDY.
+
+**Noise, channel (noise bench, chopped estimate, pA over 1 Hz-10 kHz).**
+
+| figure | tt | slow_cold | fast_hot | before (fast_hot) |
+|---|---|---|---|---|
+| irn_pa | 4.19 | 3.60 | 5.36 | 6.46 |
+| share_bias_pa | 0.101 | 0.073 | 0.217 | 3.50 |
+| share_hsf_pa (the filter's devices) | 0.212 | 0.144 | 0.294 | - |
+| bias and filter, rss | 0.235 | 0.161 | 0.366 | 3.50 |
+| share_hs_pa (hs_opamp without the filter) | 0.830 | 0.776 | 0.957 | 1.37 |
+| share_cfia_pa (not changed here) | 1.88 | 1.58 | 2.52 | 2.52 |
+
+The noise row still misses at fast_hot (limit 5): with the CFIA at its allocation of 1.4 pA the same sum
+would be 4.93 pA. The filter's share is what ngspice's MOS noise model gives, 0.93 of 4kT Re(Z) at
+fast_hot (the hs bench's tailf_noise_ratio: 0.928 / 0.911 / 0.933); restored to 4kT/R it would be 0.315 pA,
+and bias and filter 0.385 pA, under the 0.5 pA line (the architecture, Budgets: Noise).
+
+**How the filter's own noise scales.** Above its corner f_c the resistor's noise current sqrt(4kT/R) flows
+into C and moves PBF by sqrt(4kT/R)/(w C); the tail's fraction moves by (gm/I)_T times that, TAIL by the
+fraction over (gm/I)_1, and the input current is w C_gg times TAIL. The w's cancel: a white input current
+C_gg (gm/I)_T/(gm/I)_1 sqrt(4kT/R)/C, and over B = 10 kHz, with R = 1/(2 pi f_c C),
+I_rms = C_gg (gm/I)_T/(gm/I)_1 sqrt(8 pi kT B f_c / C). At a fixed corner it falls as 1/sqrt(C) (the
+review's 0.3 pA x sqrt(100 pF/C)); it falls with a pair nearer weak inversion and with a tail further into
+strong inversion. Fast_hot, operating point of the hs bench's part A (scratch op): C_gg at INN 23.2 pF (cgg of XM1 and
+XM1B), (gm/I)_T 8.7, (gm/I)_1 14.1, R 18.4 MOhm, and C 146 pF: the cell's 110 pF (from the hs bench's R and
+corner, part C, the cell alone) plus the tail's gates (cgs 2 x 17.8 pF). That gives 0.32 pA, against 0.294
+from the noise bench (0.315 restored). The figure I first wrote with the cell's C alone, 0.43 pA, was wrong
+by that missing 36 pF.
+
+**Failure: ngspice's gmin in the filter's chain cost the hs CMRR at slow_cold.** With the chain's n-well on
+VDD the hs bench gave cmrr_db 72.5 at slow_cold (81.8 with the filter bypassed). PBF sat 2.2 mV above PB
+(scratch op): each of the chain's reverse-biased junctions carries gmin (1e-12 S) times ~0.74 V into a
+chain of ~230 MOhm there. The hs CMRR at slow_cold rested on the tail-to-sink current ratio: with the filter
+bypassed and a DC source between PB and PBF (scratch), the common-mode gain at 1 mHz was 13.0 / 34.9 / 59.7
+/ 102.9 V/V for PBF offsets of -2 / 0 / +1 / +2.2 mV. Fix: the chain's n-well on PB, so that no junction is
+biased (81.8 dB back), and the tail at L = 8 for a lower output conductance (92.5 dB, 103.7 dB with the
+final sizes). Two slips on the way, found by the same scratch op: the chain first had its gate and drain
+pins swapped (R of tens of GOhm, PBF 75 mV off); a wire-load line first reused the name of chopdrv's PB line.
+
+**Failure (RV-4): e_n under 8 nV/rtHz at fast_hot against the 1/f corner and C_gg.** Scratch scan of the
+pair, hs_opamp as in the hs bench's part A with hs_tailf, the tail still 608/4 x19. e_n at 100 kHz; the
+corner estimated as 1 kHz x (e_n(1 kHz)^2 - e_n(100 kHz)^2)/e_n(100 kHz)^2 (close to the bench's fc_hz);
+C_gg at INN.
+
+| pair, a side | e_n fast_hot | corner slow_cold | C_gg fast_hot |
+|---|---|---|---|
+| 1000/4 (before) | 9.02 | 1068 Hz | 13.1 pF |
+| 2000/2 (same area, W/L x4) | 7.27 | 1984 Hz | 9.9 pF |
+| 1414/2.83 | 7.96 | 1490 Hz | 11.3 pF |
+| 1400/3 | 8.04 | 1378 Hz | 12.0 pF |
+| 1800/3 | 7.71 | 1216 Hz | 14.8 pF |
+| 2000/3 | 7.58 | 1153 Hz | 16.2 pF |
+| 1400/4 | 8.44 | 914 Hz | 17.2 pF |
+| 1600/4 | 8.23 | 858 Hz | 19.1 pF |
+| 1800/4 | 8.06 | 812 Hz | 21.1 pF |
+| 1131/5.66 | 9.46 | 629 Hz | 22.1 pF |
+
+Nearer weak inversion at the same area (2000/2) reaches 7.3 nV/rtHz, as the review estimated, but the
+input-referred 1/f per um^2 is worse at L = 2 and the corner doubles. At L = 4 only area lowers e_n. Two
+1000/4 a side with the filter gave 7.91 nV/rtHz at fast_hot (hs bench), and the tail at x20 (101 uA) 7.76.
+Cost, in the channel: C_gg multiplies e_n into input current, so the hs_opamp share rose from 0.92 pA
+(one 1000/4, filter on, noise bench at fast_hot) to 0.96 pA. The two block rows (white noise <= 8 nV/rtHz,
+corner <= 1 kHz) together push the pair's area up, against the channel's noise; they are kept as they are.
+
+**hs bench, all rows met** (tt / slow_cold / fast_hot): en_nv 6.48 / 5.79 / 7.76; fc_hz 638 / 790 / 462;
+cmrr_db 113.1 / 103.7 / 98.7; a0_db 111.5 / 112.4 / 105.1; a0_lo_db 97.4 / 100.2 / 87.8; gbw_mhz 6.62 /
+6.28 / 5.59; idd_ua 141.6 / 140.9 / 142.3; pm_hs_deg 68.5 / 75.1 / 56.5; the filter: tailf_r_mohm 32.8 /
+103 / 18.4, tailf_fc_hz 45.0 / 14.5 / 78.9. Stab bench (the channel): pm_hs_deg 68.9 / 74.4 / 58.1 (58.8
+before at fast_hot): above 55, and the 60 deg design target is still missed at fast_hot.
+
+**Memory after a clamp step (RV-8).** The stepmem bench holds the choppers (and the clock) and runs 40 ms after the step.
+The tail's C_gd kicks PBF by 31 / 40 / 28 uV; the reading over the step row's window (162-182 us) differs
+from the reading 40 ms later by 0.085 / 0.118 / 0.094 pA (step_mem_pa, row step_memory <= 1 pA), and
+mem_1_pa, mem_3_pa, mem_10_pa show the decay. The step row itself (10 mismatch samples, `signoff sim signoff/clamp.toml step
+--corner tt,slow_cold,fast_hot --samples 10 -j 2`, final cells): clamp_step 0.075-0.658 / 0.005-0.490 /
+0.021-0.855 pA (0.95 / 1.10 / 0.74 worst before), step_settled worst 0.006 / 0.111 / 0.002 pA.
+
+**Power-up (RV-8), four failures on the way.**
+1. The first ready timer (0.8 pF, ~33 nA) raised FEN 16 us after VDD reached 1.62 V (tt). hs_opamp's own
+   bias was not there yet: 5 uA charges its sinks' gates and, through the bypass, the filter's ~110 pF
+   (20-40 us). PBF froze at 1.252 V against PB's final 1.170 V, and 3 ms later the reading still moved by
+   2.1 pA per 100 us (powerup bench, first version, tt). Fix: 3.2 pF and ~20 nA, FEN 109 us after VDD
+   reached 1.62 V; PBF now leaves the bypass within 0.1 mV of PB.
+2. The reading then settled only at 312 us (tt). The electrode rose to 1.27 V when the tail turned on
+   (~25 us): TAIL lifts by ~1 V and the pair's C_gg puts C_gg x 1 V (~16-20 pC) on IN; the loop can take
+   back at once only C_f x 1.8 V (~0.7 pC), so HS rails at 0 V and R_f returns the rest at 40-100 nA
+   (~260 us). The 21 December cells did the same (scratch copy of the powerup deck with the committed cells
+   of that date): IN to 0.92 V, 195 us. A patched cell would see ~0.8 V across its membrane. Fix: the
+   input clamp XSH ties INN to INP while NRDY is high, so the charge flows into the V_clamp source.
+3. With a 0.42 um clamp the electrode still rose 83 mV during the tail's turn-on (its ~7 kOhm times C_gg
+   dV_TAIL/dt); 2 um: 18 mV.
+4. The bypass switch itself, first 4/0.5, kicked PBF by 58 uV when it opened (fast_hot). The benches that
+   release RST_N at 1 us read from 22 us, while that kick decays over 3-12 ms: a scratch copy of the stepmem
+   deck with no step and RST_N released at 1 us read -0.12 pA (tt) and -0.25 pA (fast_hot) over 22-42 us
+   against 40 ms later. At 1/0.5 the kick is 15 uV and the shift -0.03 pA (fast_hot); the bypass still
+   settles within microseconds and the power-up figures did not move by more than 3 us.
+Result (powerup bench, 10 us ramp, RST_N high from the start): powerup_us 142 / 208 / 97, fen_us 109 / 163
+/ 69, in_dev_mv 17 / 29 / 8 (tt / slow_cold / fast_hot). The row's bound stays 320 us (VALID after 32
+periods).
+
+**CI time.** The two new benches hold the choppers and the clock, so they run continuous: powerup 31-33 s a
+corner (a 40 ms and a 60 ms run), stepmem 14 s a corner; the hs bench's part C adds about a second. The
+channel's chopped transients did not slow: the step bench took 31-35 s a sample for 18.2 periods at fast_hot
+(1.8 s a period, 1.90 in the CI time table).
+
+**Open: slow supply ramps.** The same bench on a 1 ms ramp (reported, no row): powerup_slow_us 19,800 at tt
+and 13,600 at fast_hot, and the electrode leaves V_clamp by 1.18 V and 1.11 V; at slow_cold the reading had
+not settled within 60 ms (its drift over the last 6 ms is 0.28 pA, so the figure fails) though the
+electrode stays within 23 mV. Cause: the ready timer starts when the core starts (VDD ~0.8-1 V), so FEN
+and NRDY change while the supply still rises; the bias current follows the supply by ~1.5 % per 100 mV
+(the bias alone, DC sweep, scratch: 4.61 uA at 1.3 V, 4.99 uA at 1.8 V, tt), the filter holds PB's old value
+for 2-11 ms, and the input clamp has let go. A fix needs a supply-good condition in the ready signal (or
+the system holding RST_N low until the supply is final, which keeps the filter bypassed but not the clamp);
+none is built.
 
 ## Instrumentation amplifier: cfia and outbuf
 
@@ -392,6 +522,168 @@ cfia bench (signoff sim signoff/clamp.toml cfia --corner C) at the sizes given a
    mismatch, the noise with the larger tails and inputs, and the channel's step, stability and offset
    benches were not rerun with these cells.
 
+### Fifth cut (the design review, "Review of the first landing": RV-1, RV-3, RV-5 to RV-7)
+
+Figures below are on the schematic. Commands: `signoff sim signoff/clamp.toml BENCH --corner C` from the
+worktree's root (offset with `--samples 30 -j 1`, step with `--samples 10 -j 2`); 'scratch' means a copy of a
+bench's generated deck changed by hand, or a held operating point of the cfia bench's loop, as the note says.
+'First-landing cells' are those of the sign-off run of 21 December; 'final cells' are cells/cfia.spice and
+cells/outbuf.spice as committed with this note.
+
+17. **Why a sink made ten times a tail's white noise (found).** Scratch, fast_hot, first-landing sizes: a
+   sink alone (188/4 at 47 uA, its operating point held by ideal sources) gave 5.34 pA/rtHz of white drain
+   noise (1-2 MHz) against 4kT*g_m = 3.74 pA/rtHz (g_m 0.71 mS): gamma 2.04 at V_DS 0.153 V and 2.24 at 1.0 V,
+   so not its nearness to triode. A tail alone (pfet 342/2 at 19 uA) gave gamma 0.68. In the same deck across
+   the kit's devices at fast_hot: nfet_01v8 gamma 2.0-2.8 (L 0.5-16 um), nfet_01v8_lvt 1.3-1.8, pfet_01v8
+   0.68-0.93, pfet_01v8_lvt 0.70-0.86: the kit models NMOS thermal noise at about three times
+   its PMOS's at equal g_m. The factor of ten in power is gamma (x3) times g_m (x2.5: 47 against 19 uA at
+   the same g_m/I_D of 15) times the path: a sink's current reaches the fold whole, a tail's as
+   R_d/(R_d + 2/g_m) = 0.83 of it (x1.45).
+18. **Fifth cut: the structure.**
+   - RV-1: CH4 sits between two PMOS cascode pairs: mirror (std PMOS 200/1, gates on x) -> P1 (std 66.67/2,
+     n-well on its source) -> CH4 -> P2 (lvt 40/1) -> x / OC. No chopper touches x or OC. Under an lvt mirror
+     the stack does not fit at fast_hot (its V_SG 0.72 V holds 0.38 V of its own V_dsat, note 9); the std
+     mirror in weak inversion has V_SG 0.82-1.01 V, and RBC under the tails' reference diode sets its V_SD
+     (0.10-0.14 V against V_dsat 0.05-0.06 V) at every corner. x sits at 0.61 V at slow_cold.
+   - RV-6: the first landing's NMOS pair 1 sat on pair 2 alone, whose output resistance is g_m*r_o x r_fold
+     with the sinks near triode: 1 mV on one pair-1 gate moved the held input offset by 26 / 39 / 19 uV
+     (tt / slow_cold / fast_hot; scratch, held operating points, first-landing cells). A third NMOS pair
+     (pair 3, lvt 100/1 on the fold nodes) under pair 2, both before CH3, puts pair 1 on
+     (g_m*r_o)^2 * r_fold. The gates of pair 1 and of P2 are ports (CGNX, CGNO, joined to IB; CGPX, CGPO,
+     joined to CBP, by the channel), so the cfia bench injects through 0 V / 1 mV sources, also on the
+     extracted cell.
+   - RV-3: tails 4 x 60 uA (were 19), R_d 13.3 kohm (was 40; I_t*R_d 0.8 V at tt as before), sinks lvt,
+     25 units of 12/4 at 5 uA each, the cascode branches about 6 uA. The NMOS cascode gates come from a
+     self-biased chain in the IB diode's own branch (IB -> RB2 -> RB1 -> XMNBc -> XMNB); the IB pin now sits
+     at 0.94-1.0 V (was 0.62 V) and the bias block still delivers 4.2 / 4.9 / 6.0 uA into it (slow_cold / tt /
+     fast_hot, channel operating points).
+   - CH1 is NMOS-only (four lvt 2/0.15): it carries no DC current. 56 devices, the drawing budget.
+   - outbuf: the driver is std PMOS 1000/1 at twice the mirror's current density, so OC rests 17-36 mV under
+     x (channel operating points) and P2 on the OC side keeps its margin at fast_hot; R_z 1.57 kohm.
+19. **The first operating points of the fifth cut failed (fixed).** Each found from the held operating
+   point of every device (scratch: V_DS - V_dsat and g_m/g_ds at the three corners):
+   - the sinks sat in triode (fold 0.07 V): V_GS(XMNB) - V_GS(pair 3) was 0.01 V; RB1 adds to it.
+   - P1's body effect (its source 0.1 V under an n-well on VDD) took 0.03-0.07 V from the mirror's
+     resistor-set V_SD; P1's n-well is on its own source.
+   - with P2 in std PMOS on a second resistor under P1's gate line, XMN2's cascode was in triode at
+     slow_cold (its drain, the gate line, at 0.13 V): P2 is lvt on P1's line, V_SD(P1) = V_SG(std) -
+     V_SG(lvt).
+   - the cascode branches carried 15-26 uA, not 10: XMNB was one 4 um finger against the sinks' 104 um
+     (narrow-width shift); the sinks are now 25 fingers of XMNB's unit.
+   - the branch current is the difference sinks - 2 tails (125 - 119 uA): 20 mismatch samples at tt gave
+     6.5 uA mean, sigma 1.15 uA (scratch, cfia bench operating points, cells with 8/4 units).
+20. **Gain at slow_cold: cause found, fix traded away against the INL (open).** The held gain follows
+   V_clamp - VDD/4, the difference of Gm1's and Gm2's common modes. Scratch held operating points at
+   slow_cold (V_clamp 0.58 V; fifth-cut cells with 240/0.5 inputs): gain_held 2.0073; with VMID moved to
+   1.16 V, so that Gm2's common mode equals Gm1's, 1.9950 (the divider trim alone gives 1.996). One element
+   ideal at a time, VMID 0.81 V: ideal tails 2.0033, ideal R_d 2.0064, ideal dividers 2.0074; inputs at
+   L = 1 with ideal tails 1.9962 (1.9951 at equal common modes). So the input devices' output conductance at
+   L = 0.5 (their V_SD differs by the common-mode difference, 0.175 V at slow_cold) makes about two thirds
+   of it, the tails' output conductance the rest, R_d's voltage coefficient 0.1 %. With inputs 960/1 the
+   chopped gain held the window at every corner (cfia bench: 1.9985 / 2.0023 / 1.9980, tt / slow_cold /
+   fast_hot), but the slow_cold INL at V_clamp 0.58 V went to 0.28 % (note 21). The inputs are back at
+   L = 0.5 (480/0.5): gain_chop 2.0001 / 2.0098 / 1.9914 (gain_held 1.992 / 2.001 / 1.983), the
+   divider trim centred on tt: the row misses at slow_cold (+0.49 %) and fast_hot (-0.43 %). The fix (L = 1)
+   needs the Gm1 tails' headroom that note 21 lacks.
+21. **INL at the swing ends: the inputs' L and the fold level (fixed, with little margin).** inl bench,
+   held sweeps of the cfia bench's loop (scratch, +-0.31 V at slow_cold with V_clamp 0.58 V, +-0.19 V at
+   fast_hot with V_clamp 0.42 V, deviation from the end-point line in % of full scale):
+   - slow_cold, V_clamp 0.58 V, inputs 480/1: inl_pct 0.52 %; 960/1: 0.28 %. With ideal tails the held bow
+     fell from -0.43 % to +0.03 %: the Gm1 tail on the HS side lost 1.2 uA (58.9 -> 57.7 uA) as its V_SD
+     fell from 0.76 to 0.19 V at HS = 0.89 V, Gm2's tail 0.8 uA; L = 4 tails cut the losses to 0.8 and 0.4 uA
+     but left the bow at -0.39 %. L = 1 raises the lvt V_SG by 0.04-0.05 V at ss, 0 C (note 16), and that is
+     what the tails lose.
+   - held bows (slow_cold / fast_hot) and held-gain spread over the corners by input size: 960/1 -0.43 /
+     -0.08, 0.55 %; 1440/1 -0.31 / -0.10; 720/0.75 -0.32 / -0.11, 0.9 %; 1080/0.75 -0.23 / -0.14;
+     600/0.6 -0.21
+     / -, 1.4 %; 480/0.5 -0.14 / -0.25, 2.0 %. No size holds both the gain row and the INL.
+   - fast_hot, V_clamp 0.42 V, 480/0.5 with the fold at 0.21 V: inl_pct 0.275 %: the Gm1 device whose gate
+     is at HS = 0.23 V loses output resistance near its V_dsat. A lower fold fixes it (sinks of 16/4 units,
+     fold 0.16 V: 0.104 %) but lowers the sinks' output resistance under the cascodes, and the injection
+     of note 22 rose to 2.2 uV/mV. Kept: 12/4 units, fold 0.13-0.18 V: inl_pct at V_clamp 0.42 / 0.58 V: tt
+     0.020 / 0.038, slow_cold 0.034 / 0.139, fast_hot 0.130 / 0.066 % (limit 0.15; two corners within 0.02).
+22. **Post-chopper cascode injection (RV-6): attempts before the row held.** cfia bench, inj_*_uv (1 mV on
+   one gate, choppers running), the held part in brackets (scratch, held operating points).
+   - Cascode branches at 10 uA: pair 1 2.31 uV/mV at tt (held 0.36): most of it appears only with the
+     choppers running.
+   - Attempt 1, branches at 6.3 uA: 1.51 / 2.36 / 1.98 (tt / slow_cold / fast_hot; held 0.34 / 0.28 / 1.24).
+     In the ideal-phase sweep (benches/deadtime.sp, note 26) the figure hardly moved between 2 and 4 ns of
+     CH3/CH4 overlap (1.44, 1.42) and rose at 8 ns (2.53): the overlap's length is not the main term.
+   - Attempt 2, pair 1 in strong inversion (W/L 0.4 of before) with pair 2 narrower to keep its V_DS: pair
+     2's margin fell to 0.03 V and the held part rose to 0.80 (tt). Rejected.
+   - Attempt 3, pair 1 in strong inversion on a gate line of its own (a third resistor; pair 3 at L = 2 in
+     place of RB1): 2.17 / 2.28 / 4.67: pair 2's larger drain on the switched nodes and, with the bench's
+     ideal IB, resistor drops that left pairs 2 and 3 at 0.02-0.03 V of margin at fast_hot. Rejected.
+   - One thing at a time (scratch, tt, attempt-1 cells): 50 fF more on ea / eb +0.09, on sp / sq +0.08,
+     500 fF on x or on the fold nodes nothing; CH3's width 1 / 2 / 8 / 32 um: 1.54 / 1.51 / 1.32 / 0.96;
+     CH4's 8 / 32 / 64 um: P2's 0.62 / 0.48 / 0.67 (1.42 at slow_cold at 64). The chopped part falls with
+     the on-resistance of the switches that carry the branch current, to an optimum (CH3 128 um: worse
+     again). The mechanism (the branch current's hand-over between the two switches at each swap) is
+     inferred from these figures, not measured.
+   - Fix: CH3 std 64/0.15, CH4 lvt 32/0.35, pair 3's V_DS raised (RB2 0.37 -> 0.43 V). With the 12/4 sinks
+     of note 21 and RB2 at 0.41 V: inj_max_uv 1.34 / 1.44 / 1.49 (tt / slow_cold / fast_hot); at 0.43 V:
+     1.32 / 1.45 / 1.32 (limit 1.5), the fast_hot figure (pair 1, where the sinks' output resistance is
+     lowest) down and the slow_cold one (P2) unchanged. The cost is pair 1's margin in the cfia bench at
+     slow_cold (ideal 5 uA, res high: 0.02 V; 0.11 V in the channel), where res_uv went from -10.1 to
+     -18.4 uV and tdc_db from 129 to 123 dB.
+23. **OC's resting level (RV-7).** Stage 1 has two cascodes on each side of x / OC: DC loop gain 123-139 dB
+   (tdc_db, cfia bench). ocslope bench (the channel at tt, no mismatch, IB_BUF stepped by +-0.25 uA):
+   V(x) - V(OC) about 24 mV at rest, moved +-2.6 mV by the steps; res_pa moved by about 0.01 pA:
+   oc_slope_pa_per_mv -0.0019 (the first landing: 0.32 pA/mV, over a hundred times less).
+24. **CH2's on-resistance change (DR-3).** cfia bench, dron_pct (held operating points, OUT 0.16 to 1.46 V;
+   the drop across the phase-A TG over the voltage at the divider's top, so no device name is needed):
+   0.049 % at slow_cold with the 25/100 um TGs, over the 0.03 % budget; with 42/170 um 0.0094 / 0.0289 /
+   0.0048 % (tt / slow_cold / fast_hot).
+25. **The dip at every swap (RV-5): CH2's PMOS channel charge (found).** Scratch copy of the cfia bench
+   (cells before the last RB2 step, CH2 as now; 1 ns step, no mismatch), at the A -> B swap, fast_hot: OUT
+   steps up by 20 mV within 1 ns when the phase-A side of CH2 turns off and stays there through the 3 ns dead
+   time; VMID (100 ohm in this bench) swings by -18 / +23 mV in 1 ns spikes; when the phase-B side turns on,
+   OUT falls back to -2.9 mV, which decays within about 50 ns (the loop's time constant, about 1 us, plays no
+   part). OUT's step with CH2's PMOS at half width: 7.8 mV; with its NMOS at half width: 20.8 mV; with OUT's
+   load at 20 pF: 11.0 mV. So the step is the PMOS TGs' channel charge (170/0.35 um), about 0.2 pC onto OUT's
+   10 pF, leaving as they turn off and returning as the other side turns on; VMID's spikes are the VMID-side
+   TGs' charge into the 100 ohm source. OUT's step is 9.5 mV at tt and 2.5 mV at slow_cold; its mean over a
+   period is a few uV (res_uv). With mismatch another term dominates: the loop's unity-gain frequency
+   (130-180 kHz) is above f_chop, so OUT follows the chopped input offset as a square wave of about 4 x V_os (est.)
+   (the offset before the choppers). Offset bench (ripple_mv, two periods, 30 samples), mean
+   (lowest-highest): tt 23.0 (12.5-41.5), slow_cold 15.3 (4.1-34.8), fast_hot 39.1 (28.6-56.0) mV. An ADC
+   sampling OUT must average whole chopper periods or filter below 100 kHz.
+26. **Dead time and overlap (DR-7), swept once outside CI.** benches/deadtime.sp, run as
+   `mkdir -p build/deadtime && cd build/deadtime && printf 'set ngbehavior=hsa\nset ng_nomodcheck\nsetcs
+   sourcepath = ( ../.. )\n' > .spiceinit && ngspice -b ../../benches/deadtime.sp` (tt, no mismatch; the
+   phases from bench sources with 0.2 ns edges, so that dead time and overlap move apart). res_uv against
+   the CH1/CH2 dead time (overlap 4 ns): -12.1 / -21.1 / -37.9 uV at 2 / 4 / 8 ns, about -4 uV per ns
+   (with chopdrv's phases, 4.1 ns at tt, the cfia bench gives -2.9 uV: its edges are slower); against the
+   CH3/CH4 overlap (dead time 4 ns): -21.9 / -21.1 / -21.0 uV at 2 / 4 / 8 ns, no dependence (no chopper
+   ties x to OC now; DR-7's overlap charge is gone). Pair 1's injection against the overlap: 0.55 / 1.31 /
+   1.30 uV/mV. The dead-time term is of the size of what is left in res_uv (chopdrv's dead time is
+   3.1-6.2 ns over the corners); it was not split from the rest at slow_cold.
+27. **Results of the fifth cut (final cells).** Figures of the runs listed in the preamble, tt /
+   slow_cold / fast_hot:
+   - offset row (30 samples, 3 sigma about the mean; limit +-4 pA): -1.86..1.18, -2.47..2.00, -2.22..0.27 pA;
+     offset_duty45 the same within 0.002 pA. res_uv (cfia bench, no mismatch; +-25 uV): -2.9 / -18.4 / -1.9.
+     The first landing's -21..19 pA came from CH4 tying x to OC (note 13) and OC's level over a stage-1 gain
+     of about 1000; neither is left (notes 18, 23, 26).
+   - noise bench (chopped estimate): share_cfia_pa 0.94 / 0.77 / 1.29, share_buf_pa 0.021 / 0.021 / 0.022:
+     the CFIA's line, 1.4 pA at fast_hot, is met. Largest at fast_hot: the sinks 0.67 each (white 0.61,
+     chopped 1/f 0.30), the divider halves 0.28 each, the tails 0.28 each, R_d 0.17 each. The channel's row:
+     4.77 / 4.09 / 6.06 pA; at fast_hot R_f (4.61), the bias block (3.45) and hs_opamp (1.37) are the rest.
+   - inl_pct (V_clamp 0.42 / 0.58 V): 0.020 / 0.038, 0.034 / 0.139, 0.130 / 0.066 %.
+   - cfia bench: gain_chop 2.0001 / 2.0098 / 1.9914 (row missed at slow_cold and fast_hot, note 20);
+     gain_held 1.992 / 2.001 / 1.983; inj_max_uv 1.32 / 1.45 / 1.32; dron_pct 0.0094 / 0.0289 / 0.0048;
+     pm_cfia_deg 88.5 / 89.7 / 86.8; fu_khz 149 / 131 / 165; tdc_db 139 / 123 / 136; idd_ua 303.9 / 305.6 /
+     302.4 (cfia about 254 uA, 4 uA over its 250 uA line of the architecture, and outbuf about 50 of its 120:
+     re-split within the 370 uA of the cfia_supply row, which holds).
+   - ocslope (tt): -0.0019 pA/mV. stab: pm_cfia_deg 88.4 / 89.1 / 87.5, pm_hs_deg 69.5 / 75.0 / 58.8.
+     ac: 44.6 / 30.5 / 75.1 kHz. clamp: tz 25.00 / 30.92 / 18.56 MOhm (transimpedance_tt 25.00 at tt).
+     power (tt): 0.863 mW (480 uA of the channel's 600).
+   - step (10 samples): shift_pa at most 0.53 / 0.95 / 0.34 pA; step_drift_pa at most 0.004 / 0.142 / 0.001.
+   - offset bench ripple_mv: note 25. Cascode branch current, 20 mismatch samples (scratch, cfia bench,
+     cells before the last RB2 step): 5.95 +- 0.87 uA (tt), 6.99 +- 0.99 uA (slow_cold).
+   - 56 devices.
+   Not run with the final cells: the crossings of the specification's ranges, the startup, vmid, hs, hsrf
+   and chopdrv benches (their blocks are unchanged here), and signoff/cfia.toml as a whole.
+
 ## Where the channel's residual offset comes from
 
 This note diagnoses the problem and changes no cell. It uses the cells as committed at d6ba571 and the
@@ -499,11 +791,44 @@ and 104 uV (5.7, 4.2 and 8.3 pA).
 - The start-up bench reads MS's and the detector's drain currents by device name (@m.xbN.xms...[id]):
   schematic names, so it needs the schematic (--schematic) if bias is ever drawn.
 
+### bias: a ready signal for the headstage's tail filter and input clamp (RV-8)
+- Added: a timer (T, 3.2 pF MIM, charged by a 0.42/12 copy of I_P once the start-up detector X has fallen,
+  held at VSS by an NMOS on X while the core is dead), NRDY = NOT T for hs_opamp's input clamp, and
+  FEN = T AND RST_N for hs_tailf's bypass; the block gained the ports RST_N, FEN and NRDY.
+- Startup bench (schematic, `signoff sim signoff/clamp.toml startup --corner tt,slow_cold,fast_hot`), FEN
+  after the supply is final on the 10 us ramp: 108 / 163 / 67 us (tt / slow_cold / fast_hot). The rows are
+  unchanged: settle_us 0 / 0.61 / 0, istart_pct 0.35 / 0.058 / 0.93 (limit 1: the detector's bleed, as
+  before), iref_ua 4.99 / 4.28 / 6.03.
+- First cut too short (0.8 pF, ~33 nA: FEN 16 us after 1.62 V at tt): it released the tail filter before
+  hs_opamp's own bias had settled; see the headstage notes (power-up, failure 1).
+- Open: on the 1 ms ramp FEN rises 444 / 246 / 494 us before the supply is final, and on the ramp that pauses
+  at 1.0 V it is already high when the pause ends (tt, fast_hot; the bench looks for it above 1.0 V only): the timer starts with the core, not with a
+  supply-good condition. The consequences, and what a fix needs, are in the headstage notes (slow supply
+  ramps).
+
 ### chopdrv
 - **Dead time too short for ff.** Delay-chain inverters at L = 1 gave 2.4 ns at tt, so about 1.8 ns at
   fast_hot. Fix: L = 1.4 (0.42 wide): 4.1 ns tt, 3.1 ns fast_hot, 6.2 ns slow_cold.
 - QA/QB are taken from the same break-before-make core as PA/PB (QA = NOT nB, QB = NOT nA), so the
   make-before-break overlap equals the dead time and both stay inside 2-8 ns together.
+- **The divider toggled on a falling clock edge in one mismatch sample.** Failure: in the channel's offset
+  runs at tt (30 samples, `signoff sim signoff/clamp.toml offset --corner tt --samples 30`, schematic, with
+  the fifth-cut CFIA and the filtered headstage tail), sample 30 read res_pa = -24.5 pA while its own 45 %
+  clock run read -0.42 pA and the other 29 samples -2.2 to +1.2 pA. Its waveform (the run's deck rerun outside signoff
+  with the divider's nodes saved, in ngspice's HSPICE-compatible mode as signoff runs it) showed the
+  phases swapping at 17.5, 20.0 and 22.5 us: a swap at the falling CLK edge of 19.5 us as well as at the
+  rising ones. Cause: the master and slave latches of the toggle flip-flop took CK and CKB straight from the
+  input buffer, and CKB leads CK by one inverter, so at every falling CLK edge CKB rose (master opening)
+  while CK was still high (slave still open). For that moment QS ran through both latches; it normally lost
+  the race, but in this draw the path was fast enough to flip QS. Fix: the latches take two non-overlapping
+  phases, PH2 (master) while CLK is low and PH1 (slave) while CLK is high, from a cross-coupled NOR pair with
+  L = 0.5 buffers, so neither latch opens before the other has closed. The chopdrv bench prints the gap with
+  both latches opaque at every rising and falling edge (row chop_ff_gap, at least 0.1 ns): 0.20 / 0.29 /
+  0.15 ns at tt / slow_cold / fast_hot (`signoff sim signoff/clamp.toml chopdrv --corner C`); with
+  minimum-length buffers it was 0.08 / 0.13 / 0.06 ns. The offset runs after the fix, 30 samples a corner:
+  res_pa mean and 3-sigma band -0.46 (-2.16..1.24) pA at tt, -0.28 (-2.78..2.22) at slow_cold, -1.12
+  (-2.42..0.18) at fast_hot, no outlier. The new draws are not the old sample 30's (the added devices move
+  the draws), so the fix rests on the flip-flop's structure, not on that one sample.
 
 ### vmid
 - **The follower's loop could not be opened at the cell's ports** (VMID is both output and feedback).
