@@ -4,9 +4,8 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 # the Python that has the klayout module (the machine's $PYTHON_EXE)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-# drawn cells, each built by layout/cfia.py into build/gds: the flow's test cell and the device sweep
-# (cfia joins them when it is drawn)
-LAYOUTS := cfia_tc cfia_dev
+# drawn cells, each built by layout/cfia.py into build/gds
+LAYOUTS := cfia
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff layout layout-png typical plots crossings clean
@@ -28,8 +27,8 @@ build/gds/%.gds: layout/cfia.py
 	$(KLAYOUT_PYTHON) layout/cfia.py $* $@
 
 # The layout's picture in docs/img (outside CI).
-layout-png: build/gds/cfia_tc.gds
-	$(KLAYOUT_PYTHON) layout/png.py $< docs/img/cfia_tc_layout.png 900
+layout-png: build/gds/cfia.gds
+	$(KLAYOUT_PYTHON) layout/png.py $< docs/img/cfia_layout.png 700
 
 # The channel's main job at typical: the model cell under two clamp levels, figures printed.
 typical:

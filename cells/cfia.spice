@@ -106,11 +106,13 @@ XS2dn dta PB VMID VSS sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad={0.145*21} as={
 XS2dp dta PBB VMID VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.35 ad={0.145*17} as={6*0.29*17/10} pd={17+0.29} ps={1.2*(17+0.29)} nf=1 m=10 mult=10
 
 * ---- dividers: 2 x R_div each, R_div = 150 kohm; res_high_po w 0.69 (526 ohm a segment + 471.0 ohm/um at
-* tt), eight segments a half, the four halves interleaved. The lower halves' bodies are 3.8 um (1.2 %)
-* longer: tap ratio 0.503, gain 2 / 1.006, which takes back what the taps' re-settling after each swap adds
-* to the chopped gain (cfia bench: gain_chop - gain_held = +0.85 %); the chopped gain is 2.000 at tt,
-* +0.49 % at slow_cold and -0.43 % at fast_hot (Gm1's and Gm2's common modes, design notes). Upper 8 x
-* 39.585 um (153.4 kohm), lower 8 x 40.06 um (155.1 kohm): as one segment of 324.5 and 328.3 um ----
+* tt), eight segments a half, the four halves interleaved. The lower halves' bodies are 5.1 um (1.6 %)
+* longer: tap ratio 0.504, which takes back what the taps' re-settling after each swap adds to the chopped
+* gain (cfia bench: gain_chop - gain_held = +0.6 %). The drawn taps carry about 80 fF of wiring each (mostly
+* the Gm2 gate fingers' coupling to their own source and drain strips), which adds 0.2 % more, so the trim
+* is centred on the extracted cell: gain_chop 2.000 at tt there, 1.996 on this netlist alone; +0.5 % at
+* slow_cold and -0.45 % at fast_hot (Gm1's and Gm2's common modes, design notes). Upper 8 x 39.585 um
+* (153.4 kohm, as one segment of 324.5 um), lower 8 x 40.225 um (155.8 kohm) ----
 XRuas1 dta rua_1 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRuas2 rua_1 rua_2 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRuas3 rua_2 rua_3 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
@@ -119,14 +121,14 @@ XRuas5 rua_4 rua_5 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRuas6 rua_5 rua_6 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRuas7 rua_6 rua_7 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRuas8 rua_7 ta VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
-XRlas1 ta rla_1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlas2 rla_1 rla_2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlas3 rla_2 rla_3 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlas4 rla_3 rla_4 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlas5 rla_4 rla_5 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlas6 rla_5 rla_6 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlas7 rla_6 rla_7 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlas8 rla_7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
+XRlas1 ta rla_1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlas2 rla_1 rla_2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlas3 rla_2 rla_3 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlas4 rla_3 rla_4 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlas5 rla_4 rla_5 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlas6 rla_5 rla_6 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlas7 rla_6 rla_7 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlas8 rla_7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
 XRubs1 dtb rub_1 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRubs2 rub_1 rub_2 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRubs3 rub_2 rub_3 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
@@ -135,14 +137,14 @@ XRubs5 rub_4 rub_5 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRubs6 rub_5 rub_6 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRubs7 rub_6 rub_7 VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
 XRubs8 rub_7 tb VSS sky130_fd_pr__res_high_po w=0.69 l=39.585
-XRlbs1 tb rlb_1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlbs2 rlb_1 rlb_2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlbs3 rlb_2 rlb_3 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlbs4 rlb_3 rlb_4 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlbs5 rlb_4 rlb_5 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlbs6 rlb_5 rlb_6 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlbs7 rlb_6 rlb_7 VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
-XRlbs8 rlb_7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40.06
+XRlbs1 tb rlb_1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlbs2 rlb_1 rlb_2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlbs3 rlb_2 rlb_3 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlbs4 rlb_3 rlb_4 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlbs5 rlb_4 rlb_5 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlbs6 rlb_5 rlb_6 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlbs7 rlb_6 rlb_7 VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
+XRlbs8 rlb_7 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=40.225
 
 * ---- tails: 4 x 60 uA (12 x XMPB: 36 fingers of 22.22 each), std PMOS L = 2 for output resistance (DR-11),
 * W/L 400 for weak inversion (V_dsat 0.07-0.09 V): V_SD is lowest, 0.25 V (margin 0.18 V), at HS = 0.89 V
