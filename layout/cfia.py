@@ -588,9 +588,11 @@ def draw_fold(s, spine, bottom):
 
 
 def draw_inputs(s, spine, bottom):
-    """Left: CH2's NMOS row (gates down onto PA / PB), its zone (OUT VMID dta dtb), CH2's PMOS row, a zone
-    of phases (PAB PBB from below, PA PB from above), CH1 (S/D up). Middle: the dividers, the four halves
-    interleaved (8 segments of w 0.69 each, A B C D D C B A x 4 between dummies). Right: the Gm array,
+    """Left: CH2's NMOS row (gates down onto PA / PB), two zones of OUT dta dtb VMID (the NMOS stubs' under
+    the PMOS stubs'), CH2's PMOS row, a zone of phases (PAB PBB from below, PA PB from above), CH1 (S/D
+    up). Middle: the dividers, the four halves interleaved (8 segments of w 0.69 each, A B C D D C B A x 4
+    between dummies; the lower halves run from the right, so that ta and tb leave beside the array, whose
+    gate tracks they join on two risers instead of the spine). Right: the Gm array,
     rows d B A D C C D A B d (facing down) and d A B C D D C B A d (facing up); A = M1a, B = M1b, C = M2a,
     D = M2b, each unit 6 fingers of 20/0.5 in its own nwell tied to its source. Returns the band's top."""
     arr = ["fa", "s2a", "s1a", "VDD", "ta", "VDD", "g1a", "VDD", "g1b", "VDD", "tb", "VDD", "s1b", "s2b", "fb"]
