@@ -862,67 +862,82 @@ and 104 uV (5.7, 4.2 and 8.3 pA).
 
 ## Layout of the CFIA
 
-The CFIA is not drawn yet: its schematic is being redesigned, and it is drawn once that has settled.
-What exists is the flow that will draw it, proven on a test cell; signoff/cfia.toml keeps `layout = ""`
-until a drawing of cfia passes. No figure of the channel comes from a layout yet.
+cfia is drawn (layout/cfia.py, `make layout` writes build/gds/cfia.gds; the GDS is never committed, CI
+builds it before sign-off) and every row of both configurations simulates its extraction: signoff/cfia.toml
+and signoff/clamp.toml name `layout = "build/gds/cfia.gds"`. outbuf, chopdrv, the headstage, the bias
+block and vmid are not drawn and stay schematics in the channel.
 
 ### The flow
-`layout/cfia.py` (klayout.db, run by $PYTHON_EXE; `make layout` writes build/gds/CELL.gds, and CI builds
-it before sign-off; the GDS is never committed) draws with a few functions and hand-written coordinates:
+klayout.db shapes from a few functions, with hand-written coordinates (all in nm on the kit's 5 nm grid):
 - `mos`: a MOSFET of finger width w, length l and nf fingers on one diffusion; every source/drain strip
-  has licons, li1, mcons and a met1 strip; the gates share a poly bar with an li1 bar on one side, with
-  an mcon and met1 pad below a chosen strip; optional dummy fingers at both ends, whose gates are tied
-  on the other side to the strips beside them (gate = source = drain, which LVS drops). lvtn over lvt
-  devices, nsdm / psdm, npc over the gate contacts.
-- `ring`: a p-tap or n-tap ring (with its nwell) in li1, strapped in met1 on the sides asked for, so that
-  met1 stubs cross the others.
-- `res` and `resistors`: straight res_high_po segments with the kit's generator's heads (poly 2.08 um
-  past the body, six rows of licons and mcons), rpm, psdm, npc and the poly-resistor marker over the
-  body (its length is the l that Magic reads); side by side in an interdigitated order with dummy
-  segments, each resistor's segments joined in series by met2 bridges in the heads (never bent).
-- wires: met1 runs vertical (strips and stubs), met2 horizontal (tracks in a zone beside each block),
-  met3 vertical (one trunk a net); every port is labelled on its trunk in the top cell.
-- `make layout-png` draws docs/img/cfia_tc_layout.png (layout/png.py, the kit's layer colours).
+  has licons, li1, mcons and a met1 strip; the gates share a poly bar with an li1 bar on one side;
+  optional dummy fingers at both ends (gate = source = drain, which LVS drops). lvtn over lvt devices,
+  nsdm / psdm, npc over the gate contacts.
+- `unit`: a device unit in an nwell of its own whose n-tap ring is tied to the unit's source (the input
+  devices' bulk = source); `place` mirrors it.
+- `ring` and `bar`: p-tap or n-tap rings and strips in li1, strapped in met1.
+- `res` and `resistors`: straight res_high_po segments with the kit's generator's heads, side by side in
+  an interdigitated order between dummy segments, each resistor's segments joined in series by met2
+  bridges in the heads.
+- `switches`: a chopper's four switches side by side (a c d b, d and b mirrored), every gate stub of one
+  length crossing both phase tracks of its side.
+- wires: met1 vertical (strips and stubs), met2 horizontal (zones of tracks beside each row), met3
+  vertical (the spine on the cell's left: one trunk a net that leaves its band); every port is labelled
+  on its trunk.
+- `make layout-png` draws docs/img/cfia_layout.png (layout/png.py, the kit's layer colours).
 
-Cells: `cfia_tc`, the test cell (schematic layout/cfia_tc.spice, 22 devices written as 34 elements):
-CH1 as four transmission gates (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35) side by side and mirrored
-(a c | d b), with equal-length gate stubs that cross both phase tracks of their side; two matched
-pfet_01v8_lvt pairs (16/0.5 each, as 4 units of two 2 um fingers) in one common-centroid array, rows
-d A B C D D C B A d over d B A D C C D A B d, each unit in its own nwell whose n-tap ring is tied to the
-unit's source (bulk = source), dummy units at both ends; four pfet_01v8 tails (8/2 as four fingers, drains
-A B C D D C B A on one diffusion, dummy fingers, one nwell at VDD); R_d as a pair of res_high_po
-(w 2, 4 segments of 6 um, A B B A A B B A) and a divider (w 0.69, upper 4 x 4 um and lower 4 x 4.015 um,
-U L L U U L L U), dummy segments at both ends; two nfet_01v8 sinks (8/1, A B B A, dummy fingers); each
-block in its guard ring. `cfia_dev`: every device of today's cfia.spice at the finger size that its
-drawing would use (the table in the script), each in its ring, for the rules alone.
+### The drawing
+Four bands from VSS (bottom) to VDD (top), as draw_cfia's description in layout/cfia.py gives them:
+1. sinks: two rows of nfet_01v8_lvt 12/4 fingers (25 a sink, A B B A order, dummy finger at each end),
+   the IB diode and its copy at the rows' left ends, sources on a tap bar between the rows; the bias
+   resistors to the right;
+2. the fold: the NMOS row (bias cascodes, pair 3, pair 2, CH3, pair 1) over its zone, a middle zone for
+   x, OC and the nets between the stacks, then the PMOS row (the load mirror, P1 in wells of their own,
+   CH4, P2);
+3. inputs: CH2 (NMOS row, its zones, PMOS row) and CH1 stacked at the left, the dividers (the four
+   halves interleaved, A B C D D C B A, eight segments a half, between dummies), and the Gm array: rows
+   d B A D C C D A B d and d A B C D D C B A d of units of six 20/0.5 fingers (A = M1a, B = M1b, C = M2a,
+   D = M2b), common centroid, each unit in its own nwell tied to its source;
+4. tails: three rows of pfet_01v8 22.22/2 fingers in one nwell at VDD (units of A B C D D C B A, the
+   reference XMPB at the end of the middle row, dummy fingers), R_d to the right.
 
-### What was run, and what it showed
-Runs of 21 December 2026, from the project's root, in a scratch configuration (not committed): kind
-analog, the channel's three corners, `cells = ["cfia_tc"]`, schematic layout/{cell}.spice, layout
-build/gds/{cell}.gds, and one bench that holds phase A, biases the cell from sources and prints the
-currents into FA and FB and from VDD (an operating point; a window of 1-100 uA on ifa as its one row).
-- `signoff run` of that configuration: **SIGNOFF PASS**. drc: no violation in the kit's KLayout deck
-  (sky130A_mr.drc, one thread) nor in Magic's drc(full); lvs: 34 devices and 14 ports match (Magic's
-  extraction, netgen's verdict); pex: 506.6 fF of wiring, capacitance only. Area 4442 um2 (the test cell
-  is loose: a trunk for each net, long zones).
-- `signoff run` of a second scratch configuration on cfia_dev with `--only drc`: no violation. Magic's
-  extractor, run directly on cfia_dev (extract all, ext2spice lvs), named every device as the kit's
-  model with the drawn w and l: pfet_01v8, pfet_01v8_lvt, nfet_01v8, nfet_01v8_lvt from 1/0.15 to
-  23.5/4 and 12/2, res_high_po at w 2, 1 (generic) and 0.69 (`_0p69`) with l as drawn (31.34, 28.075,
-  32.45, 32.58 um). LVS was not run on cfia_dev (no wiring).
-- Extraction against schematic (`signoff sim CONFIG tc --corner C`, with and without `--schematic`):
-  written as drawn, the schematic and the extraction give the same currents to five digits at tt,
-  slow_cold and fast_hot (ifa 2.1192 / 1.0155 / 5.7331 uA, idd 8.7543 / 3.9457 / 23.337 uA); see the
-  entries on fingers and segments below.
-- Wiring of matched nets in the extraction (pex above; each net's total, fF): g1a / g1b 47.3 / 47.5,
-  fa / fb 54.6 / 52.5, s1a / s1b 76.9 / 80.2, s2a / s2b 87.7 / 88.4, PA / PB 4.19 / 4.14, PAB / PBB
-  4.09 / 3.97; the divider tap ta carries 56.1 fF (its route runs the length of the cell twice).
-- Magic extracts each nwell's capacitance to the substrate as a plain capacitor (a lone nwell of 21 um
-  square with its ring: 57.4 fF, Magic's extractor run directly): in the CFIA each input device's four
-  wells load its source node (about 8-10 fF a unit, scaled from that figure to the unit's well, not
-  extracted).
+The cell is 179.8 x 277.8 um, 49,951 um2 (the figure cfia.area_um2 of `signoff run signoff/cfia.toml`),
+against 0.03 mm2 estimated from the blocks before drawing: the bands are not compacted (the fold and CH2
+leave empty space beside them, picture in docs/img/cfia_layout.png). A planar-patch chip carries one such
+channel per electrode, so the area is worth taking back in a later drawing; no row of the specification
+limits it.
 
-### Rules and traps that bit (each found by the run named, and mended)
+### What was run on the drawing, and what it showed
+`signoff run signoff/cfia.toml` on the merged design (22 December 2026): lock, drc, lvs, pex and faults
+pass. drc: no violation in Magic's full rules nor in the kit's KLayout deck; lvs: "Circuits match
+uniquely", 77 devices on each side after netgen merges parallel fingers (Magic's extraction, netgen's
+verdict); pex: 4.83 pF of wiring in all, capacitance only.
+Its one row, cfia_gain (the chopped gain in the cfia bench, extracted), lies between 1.9909 and 2.0102
+over the three corners (worst at slow_cold) against 2 +- 1 %. The layout fault gm_gates_swapped (a
+patch that crosses two Gm-array units' gate stubs) is caught by LVS.
+
+Wiring of the matched nets in that extraction (each net's total capacitance, fF, summed from the
+extracted netlist; pairs that the chopping or the common centroid needs alike): fa / fb 357.7 / 353.8,
+g1a / g1b 103.7 / 98.1, ta / tb 79.6 / 78.4, s1a / s1b 408.4 / 414.4, s2a / s2b 422.4 / 417.8, dta / dtb
+104.0 / 104.7, PA / PB 24.5 / 24.4, PAB / PBB 31.5 / 31.9, QA / QB 13.3 / 14.4, QAB / QBB 15.8 / 21.1.
+x and OC (96.0 / 44.4 fF) are not a matched pair: x is the mirror's diode side. QAB carries 5 fF less than
+QBB (a shorter track to CH4); its effect, if any, shows in the channel's offset and injection rows,
+which simulate this extraction.
+
+The trim of the dividers (the lower halves 40.225 um a segment against 39.585, cells/cfia.spice) is
+centred on the extracted taps, which carry about 80 fF each, mostly the Gm2 gate fingers' coupling to
+their own strips.
+
+The channel's rows on the extraction are in the README's results; the binding noise row at fast_hot,
+the one bench run on the extraction while drawing was checked (`signoff sim signoff/clamp.toml noise
+--corner fast_hot`), gave 4.903 pA rms with the CFIA's share 1.293 pA, the same as the schematic written
+as drawn to three digits; the noise estimate found the eight extracted fingers of the four devices after
+the demodulators by their nets (post.log, "kept after a demodulator").
+
+### Rules and traps that bit (each found on a test cell drawn with the same functions, and mended)
+The flow was first proven on a test cell of 22 devices (CH1, two matched pairs, tails, R_d, a divider,
+sinks) in a scratch configuration, and on a sweep of every device at its finger size; neither is kept.
+
 1. **Dummy fingers did not cross the diffusion** (Magic: "N-Diffusion overhang of nFET < 0.25um
    (poly.7)"). Cause: the dummy finger's poly started 0.13 um inside the diffusion instead of 0.13 um
    past it. Fix: every finger runs from its endcap (0.13 um past the diffusion) to its gate bar.
@@ -968,67 +983,15 @@ currents into FA and FB and from VDD (an operating point; a window of 1-100 uA o
 Seen only on a bare device (no ring) and kept as a rule of the floorplan: Magic's full rules hold every
 p-diffusion within 15 um of an n-tap (LU.3) and want a metal-tied tap in every nwell (nwell.4).
 
-### Floorplan proposal for today's cfia.spice (57 devices)
-Sizes from the script's functions (each block drawn alone and measured); fingers chosen so that matched
-groups split evenly and no p-diffusion lies more than 15 um from its ring.
-
-| group | devices | fingers | arrangement | block (um) |
-|---|---|---|---|---|
-| tails | 4 x pfet_01v8 342/2 | 16 x 21.375 each | two rows of 32 on one nwell (VDD), units of two fingers A B C D D C B A A B C D D C B A over the mirror order, dummy fingers | 80 x 47 |
-| input pairs | 4 x pfet_01v8_lvt 160/0.5 | 4 units of 4 x 10 each | 2 x 10 units, d A B C D D C B A d over d B A D C C D A B d, each unit in its own nwell tied to its source | 62 x 26 (64 x 40 with zones and ring) |
-| R_d | 2 x res_high_po w 2, l 250.7 | 8 x 31.34 each | A B B A x 4 between dummies | 45 x 36 |
-| dividers | 4 x res_high_po w 0.69, 324.5 / 325.8 | 10 x 32.45 / 32.58 each | the four halves interleaved, mirror order, between dummies | 49 x 37 |
-| sinks | 2 x nfet_01v8 188/4 | 8 x 23.5 each | one row A B B A A B B A, dummy fingers | 79 x 26 |
-| fold, NMOS | pair 2 10/0.5, CH3 4 x 2/0.15, pair 1 lvt 40/0.5 | 2 x 5, 1, 4 x 10 | one p-ring, stacked in signal order fa/fb, pair 2, CH3, pair 1, x/OC | about 46 x 26 with the PMOS fold |
-| fold, PMOS | mirror lvt 10/4, cascodes lvt 80/1, CH4 4 x 8/0.35 | 2 x 5, 8 x 10, 2 x 4 | one nwell beside the NMOS fold, x and OC between them | (above) |
-| CH1, CH2 | 4 TGs each | CH2: 5 x 5 n, 10 x 10 p | switches side by side, a c d b | CH1 10 x 12 (the test cell's), CH2 34 x 20 of devices |
-| bias | 9 devices and RBC | as drawn today | beside the sinks (NMOS) and the tails (PMOS) | about 40 x 30 |
-
-Rows, top to bottom (VDD at the top, VSS at the bottom):
-1. Tails with the PMOS bias reference at the row's end (same finger if the netlist allows it, below),
-   R_d to their right. Zone: s1a s2a vbp s2b s1b (mirror order).
-2. The input-pair array in the middle; CH1 at its left end, its outputs g1a / g1b straight into the
-   array's gate tracks; CH2 and the divider array at its right end, the taps ta / tb running straight into
-   the Gm2 gate tracks (a few tens of um, not the 56 fF of the test cell's route). HS and CS enter on the
-   left edge, OUT and VMID on the right. Gate tracks (g1a g1b ta tb) sit in the zone below the array,
-   away from the phase lines; the zone above carries the sources to the tails and R_d.
-3. The fold: NMOS stack (pair 2, CH3, pair 1) in one p-ring under the array, the PMOS stack (mirror,
-   cascodes, CH4) in its nwell beside it, so that x and OC are a few um long; OC leaves on the right edge
-   toward outbuf.
-4. The sinks under the fold (fa / fb up into the fold's zone), the NMOS bias at the row's end.
-
-Phase lines: PA PAB PB PBB in a bus along the top edge (above the tails' nwell, away from the gate
-tracks), dropping on met3 to CH1 at the left and CH2 at the right; QA QAB QB QBB along the bottom edge to
-CH3 and CH4. In each chopper every gate stub has one length and crosses both tracks of its side (as in
-the test cell, where PA / PB and PAB / PBB came out about 1 % and 3 % apart).
-
-Area: the blocks above add to about 16,300 um2. In the test cell the rings held 42 % of the cell (a
-trunk for every net on the left, zones the length of each block); with rows that share their zones
-the CFIA should reach 50-60 %, about 0.03 mm2 (roughly 175 x 175 um), an estimate from the measured
-blocks, not a drawing. The new PMOS cascode pairs and larger currents of the redesign add to rows 1
-and 3.
-
-### What the drawing needs from the netlist
-- Every MOSFET written as it will be drawn: w = one finger, m = the fingers (or one instance a unit),
-  with the finger widths of the table or others that divide each matched group evenly (entry 8). A
-  mirror's two sides drawn with one finger width keep their ratio as the count ratio: the PMOS reference
-  and the tails (96 and 342 um, ratio 3.5625) and the IB diode and the sinks (20 and 188 um, ratio 9.4)
-  share only narrow fingers (6 and 4 um: 57 fingers a tail, 47 a sink). A reference of 4 x 21.375 and
-  an IB diode of one 23.5 um finger would share the tails' and sinks' fingers, with the currents set
-  anew by the counts (4 and 8). m shares one
-  mismatch draw where the extraction's fingers draw their own, so a mismatch run on such a schematic
-  overstates the spread of a matched device by up to sqrt(m); sign-off simulates the extraction.
-- Every resistor written as its drawn segments in series, with equal counts on matched halves (entry 9).
-- No ideal capacitor: Cta, Ctb, Cfa, Cfb and Coc (wire-load estimates) go when cfia is drawn; LVS
-  refuses ideal elements, and the extraction brings the real loads.
-- The post-chopper cascode pairs (NMOS pair 1 after CH3; the redesign's PMOS pairs after CH4) are the
-  only devices after the demodulators whose mismatch is not chopped, so they are drawn common-centroid
-  with dummies. If their gates are to be fed apart from the pre-chopper pair (so that CH3's kicks, coupled
-  through pair 1's gate capacitance onto vb, do not reach pair 2), the schematic must give them a net of
-  their own: LVS holds the drawing to the schematic's nets.
-- Dummies need nothing in the schematic (gate, source and drain on one net, dropped by LVS); they put
-  junction area on VDD or VSS only.
-- The input devices keep bulk = source in the schematic (each unit's well tied to its source in the
-  drawing), and their sources take the wells' capacitance (above).
-- The subcircuit's ports stay as they are (HS CS OUT VMID OC PA PAB PB PBB QA QAB QB QBB IB VDD VSS); each
-  is labelled on metal in the top cell.
+### How the netlist is written for the drawing
+- Every MOSFET is written as it is drawn: w = one finger, m = mult = the fingers' count. The kit's models
+  are binned by w, so a device written whole does not simulate as its fingers (entry 8), and ngspice's m
+  alone gives all copies one mismatch draw (sigma too large by sqrt(m)); with mult = m each copy draws
+  its own, as the extraction's fingers do.
+- Every resistor is written as its drawn segments in series, with equal counts on matched halves
+  (entry 9).
+- No ideal capacitor: the wire-load estimates of the schematic went when cfia was drawn; the extraction
+  brings the real loads.
+- Dummies need nothing in the schematic; the input devices keep bulk = source.
+- The ports are HS CS OUT VMID OC PA PAB PB PBB QA QAB QB QBB IB CGNX CGNO CBP CGPX CGPO VDD VSS, each
+  labelled on metal in the top cell; x, dta, fa and fb are labelled too, for the benches that probe them.
