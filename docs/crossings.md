@@ -9,10 +9,13 @@ crossings/crossings.toml; the run is
     make crossings
     # = signoff sim crossings/crossings.toml hs hsrf cfia vmid startup chopdrv stab --corner <the eight> -j 2
 
-All figures are on the schematic (transistors with junction areas and estimated wire loads; ngspice on the
-kit's models), from that command, run on 22 December 2026 on the cells of commit 74a4442 (the fifth-cut
-CFIA, written with whole device widths, before it was drawn; the filtered headstage tail; the chopper
-divider with non-overlapping latch phases).
+Two runs made the figures, both ngspice on the kit's models:
+- the rows of the benches hs, hsrf, vmid, startup and chopdrv: that command, run on 22 December 2026 on
+  the cells of commit 74a4442 (schematics; the fifth-cut CFIA was then written with whole device widths and
+  estimated wire loads, before it was drawn; none of these benches holds the CFIA);
+- the rows of the benches cfia and stab: rerun on the drawn CFIA, its extraction (Magic, capacitance only)
+  in place of its schematic, with every other block a schematic, on commit e077ceb, by
+  `signoff sim crossings/crossings.toml cfia stab --corner <the eight> -j 4` (22 December 2026).
 
 | crossing | process | res, cap | VDD | temperature | V_clamp |
 |---|---|---|---|---|---|
@@ -41,14 +44,14 @@ signoff/clamp.toml; "–" has no row.
 | hs | tail filter corner tailf_fc_hz | ≤ 100 | 14.54 | 14.54 | 47.60 | 47.60 | 79.07 | 79.07 | 25.13 | 25.13 |
 | hsrf | R_f rf_mohm | – | 15.42 | 15.42 | 9.295 | 9.295 | 15.42 | 15.42 | 9.295 | 9.295 |
 | hsrf | R_f against the kit's TC, rf_tc_err_pct | ±0.5 | 0.0008 | 0.0013 | 0.0008 | 0.0019 | 0.0008 | 0.0013 | 0.0008 | 0.0019 |
-| cfia | chopped gain gain_chop | 2 ± 0.3 % | 1.998 | **2.010** | 1.999 | **2.010** | **1.993** | 2.003 | 1.998 | **2.006** |
-| cfia | residual, no mismatch, res_uv (µV) | ±25 | −19.22 | −18.42 | −0.06 | 0.04 | −2.27 | −2.18 | −2.88 | −2.87 |
-| cfia | post-chopper cascode injection inj_max_uv (µV per mV) | ≤ 1.5 | 1.438 | 1.433 | **1.555** | **1.564** | 1.011 | 0.971 | **2.219** | **2.268** |
-| cfia | CH2's R_on change dron_pct (% of 2 R_div) | ≤ 0.03 | 0.0289 | 0.0289 | 0.0100 | 0.0101 | 0.0042 | 0.0043 | 0.0216 | 0.0216 |
-| cfia | loop phase margin pm_cfia_deg | ≥ 60 | 89.66 | 89.67 | 86.85 | 86.85 | 89.42 | 89.43 | 87.20 | 87.21 |
-| cfia | cfia + outbuf idd_ua | ≤ 370 | 305.7 | 305.6 | 300.6 | 300.5 | 303.0 | 302.9 | 304.3 | 304.2 |
-| cfia | PA/PB dead time dead_ab_ns | 2–8 | 6.14 | 6.12 | 4.60 | 4.61 | 2.81 | 2.80 | 6.37 | 6.38 |
-| cfia | QA/QB overlap overlap_ab_ns | 2–8 | 6.23 | 6.22 | 4.75 | 4.75 | 2.88 | 2.88 | 6.57 | 6.58 |
+| cfia | chopped gain gain_chop | 2 ± 0.3 % | 1.9988 | **2.0102** | 1.9984 | **2.0093** | **1.9935** | 2.0031 | 1.9973 | 2.0056 |
+| cfia | residual, no mismatch, res_uv (µV) | ±25 | **−25.37** | −24.59 | −0.56 | −0.47 | −2.73 | −2.69 | −2.46 | −2.45 |
+| cfia | post-chopper cascode injection inj_max_uv (µV per mV) | ≤ 1.5 | 1.331 | 1.342 | **1.592** | **1.616** | 1.077 | 1.062 | **2.127** | **2.156** |
+| cfia | CH2's R_on change dron_pct (% of 2 R_div) | ≤ 0.03 | 0.0291 | 0.0291 | 0.0099 | 0.0100 | 0.0042 | 0.0042 | 0.0217 | 0.0217 |
+| cfia | loop phase margin pm_cfia_deg | ≥ 60 | 89.23 | 89.24 | 86.38 | 86.39 | 88.96 | 88.97 | 86.75 | 86.76 |
+| cfia | cfia + outbuf idd_ua | ≤ 370 | 307.2 | 307.1 | 303.5 | 303.4 | 305.6 | 305.5 | 306.4 | 306.2 |
+| cfia | PA/PB dead time dead_ab_ns | 2–8 | 6.16 | 6.19 | 4.62 | 4.62 | 2.82 | 2.82 | 6.39 | 6.39 |
+| cfia | QA/QB overlap overlap_ab_ns | 2–8 | 6.19 | 6.22 | 4.75 | 4.75 | 2.86 | 2.86 | 6.57 | 6.57 |
 | vmid | VMID error vmid_err_pct | ±1 | 0.066 | 0.066 | 0.092 | 0.092 | 0.060 | 0.060 | 0.079 | 0.079 |
 | vmid | follower phase margin pm_vmid_deg | ≥ 55 | 71.96 | 71.96 | 66.05 | 66.05 | 71.48 | 71.48 | 69.01 | 69.01 |
 | vmid | idd_ua | ≤ 20 | 14.22 | 14.22 | 15.77 | 15.77 | 15.45 | 15.45 | 15.74 | 15.74 |
@@ -60,10 +63,10 @@ signoff/clamp.toml; "–" has no row.
 | chopdrv | phase balance duty_err_ns | ≤ 1 | 0.307 | 0.307 | 0.227 | 0.227 | 0.071 | 0.071 | 0.315 | 0.315 |
 | chopdrv | flip-flop latch gap ff_gap_ns | ≥ 0.1 | 0.290 | 0.290 | 0.186 | 0.186 | 0.143 | 0.143 | 0.290 | 0.290 |
 | chopdrv | reset and enable rst_ok | = 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| stab | headstage phase margin pm_hs_deg | ≥ 55 | 74.29 | 74.42 | 57.85 | 58.09 | 72.96 | 73.11 | 60.91 | 61.04 |
-| stab | CFIA loop phase margin pm_cfia_deg | ≥ 55 | 89.09 | 89.10 | 87.37 | 87.37 | 88.89 | 88.90 | 87.80 | 87.81 |
+| stab | headstage phase margin pm_hs_deg | ≥ 55 | 74.24 | 74.37 | 57.80 | 58.04 | 72.92 | 73.07 | 60.86 | 61.00 |
+| stab | CFIA loop phase margin pm_cfia_deg | ≥ 55 | 88.66 | 88.68 | 86.87 | 86.88 | 88.43 | 88.44 | 87.31 | 87.33 |
 
-Every block worked at every crossing: all loops are stable (phase margins 57.8–89.7°), the bias starts, the
+Every block worked at every crossing: all loops are stable (phase margins 57.8–89.2°, extracted CFIA), the bias starts, the
 divider toggles once per clock, the locked rows that these benches print (pm_headstage, pm_cfia, startup)
 are met. Bold figures miss a project row (a block budget), listed below.
 
@@ -75,18 +78,26 @@ are met. Bold figures miss a project row (a block budget), listed below.
   C_f zero sits low). The op-amp's 0 dB point is set by its second stage and the mirror doublet with the
   nulling resistor, which is res_high_po and high at this crossing. Not mended: listed in signoff/pending
   as the crossing case `crossing-hs-gbw`.
-- **cfia_chopped_gain: 2.010 at ss_cold_hi and ff_hot_low_hi, 1.993 at ff_rhigh_cold_lo, 2.006 at
-  ss_rlow_hot_hi.** The same miss as at the sign-off corners (pending row cfia_chopped_gain): the gain
+- **cfia_chopped_gain (extracted CFIA): 2.0102 at ss_cold_hi, 2.0093 at ff_hot_low_hi, 1.9935 at
+  ff_rhigh_cold_lo** (on the whole-width schematic: 2.010, 2.010, 1.993, and 2.006 at ss_rlow_hot_hi). The same miss as at the sign-off corners (pending row cfia_chopped_gain): the gain
   follows V_clamp − VDD/4, the difference of Gm1's and Gm2's common modes, through the input devices' and
   tails' output conductance (design notes, instrumentation amplifier, fifth cut). The locked rows that rest
   on it (transimpedance at tt, cfia_gain 2 ± 1 %) hold.
-- **cfia_cascode_injection at the hot crossings: 1.56 µV/mV at ff_hot_low, 2.22–2.27 µV/mV at ss_rlow_hot,
-  against 1.5** (the design review, RV-6). In both, the largest term is NMOS pair 1 (after CH3), whose source
+- **cfia_cascode_injection at the hot crossings (extracted CFIA): 1.59–1.62 µV/mV at ff_hot_low, 2.13–2.16
+  µV/mV at ss_rlow_hot, against 1.5** (the design review, RV-6; the whole-width schematic gave 1.56 and
+  2.22–2.27). In both, the largest term is NMOS pair 1 (after CH3), whose source
   sits on pair 2 over pair 3 over the sinks: at 85 °C and 1.62 V that stack's output resistance is lowest.
   The sign-off corners give 1.32 / 1.45 / 1.32 µV/mV (tt / slow_cold / fast_hot). What the figure costs:
   with σ(ΔV_GS) of about 1.7 mV for those devices (the design review's estimate for 40/0.5 lvt), 2.3 µV/mV is
   about 4 µV (0.3 pA) at one sigma, inside the offset row's ±4 pA but outside the CFIA's own 1.5 µV/mV
   budget. Not mended: listed in signoff/pending as `crossing-cfia-injection`.
+- **cfia_systematic_offset at ss_cold_lo (extracted CFIA): −25.37 µV against ±25** (−24.59 at ss_cold_hi,
+  which is the sign-off corner slow_cold; the whole-width schematic gave −19.22 / −18.42). The residual is
+  largest at the slow corners, where chopdrv's dead time is longest (6.2 ns); the dead-time sweep (design
+  notes, instrumentation amplifier, entry 26) gave about −4 µV per ns of CH1/CH2 dead time at tt, which at
+  6.2 ns is of this size (an estimate: the residual was not split into its terms at this crossing, and
+  what the extraction adds, about −6 µV, was not traced). Not mended: listed in signoff/pending as
+  `crossing-cfia-residual`.
 
 Not run at the crossings: the channel's transient benches (offset, inl, step, clamp, power), the noise
 bench, and any mismatch sample.
