@@ -48,7 +48,7 @@ plots:
 # The crossings of the specification's ranges outside CI: each block's shortest bench, and the channel's
 # loop stability (stab), once at each corner that crossings/crossings.toml adds (slow and cold, fast and hot
 # at the low supply, passives against transistors; each at both V_clamp ends). A sim exits non-zero when a
-# row misses; every corner is still run. docs/crossings.md records the table with this command.
+# row misses; every corner is still run. "Crossings of the specification's ranges" records the table with this command.
 CROSSINGS := ss_cold_lo,ss_cold_hi,ff_hot_low_lo,ff_hot_low_hi,ff_rhigh_cold_lo,ff_rhigh_cold_hi,ss_rlow_hot_lo,ss_rlow_hot_hi
 crossings:
 	-$(SIGNOFF) sim crossings/crossings.toml hs hsrf cfia vmid startup chopdrv stab --corner $(CROSSINGS) -j 2

@@ -21,14 +21,16 @@ through a resistor ratio. Every block is hand-written transistor-level SPICE on 
  (electrode │  (folded-cascode first stage,  │        ▼     ▼                                   │
   20 pF)    │+  Miller second stage)         │      CH1 ─► Gm1 ─┐                               │
  VCLAMP ────┤                                │       ▲    Gm2 ─┴► Σ ─► CH3/CH4 ─► OC ─► outbuf ─► OUT (10 pF)
-            └────────────────────────────────┘       │      ▲      (two NMOS cascode     (Miller)
+            └────────────────────────────────┘       │      ▲   (between cascode pairs)  (Miller)
  VCLAMP_S ───────────────────────────────────────────┘      └── VMID ◄── vmid (VDD/2, buffered)
  CLK_CHOP (200 kHz), RST_N, CHOP_EN ─► chopdrv (÷2: chopping at 100 kHz) ─► PA PAB PB PBB (break-before-make)
                                                                           QA QAB QB QBB (make-before-break)
- bias (beta multiplier + V_GS/R, start-up) ─► 5 µA into each block's IB
+ bias (beta multiplier + V_GS/R, start-up) ─► 5 µA into each block's IB; a ready timer (FEN, NRDY)
+                                              bypasses hs_tailf and holds the headstage's input clamp
 ```
 
-Blocks, one file each in `cells/`: `hs_opamp`, `hs_rf`, `cfia`, `outbuf`, `vmid`, `bias`, `chopdrv`;
+Blocks, one file each in `cells/`: `hs_opamp`, `hs_tailf` (the low-pass on the headstage tail's gate),
+`hs_rf`, `cfia`, `outbuf`, `vmid`, `bias`, `chopdrv`;
 `cells/channel.spice` wires them (ports `IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN OUT VMID VDD VSS`).
 The benches are plain ngspice decks in `benches/`; `benches/rig.spice` is the bench's sources and loads
 around one channel. The measurement code (the chopped noise estimate, the INL) is in `measure/`, with
@@ -36,40 +38,54 @@ its tests in `tests/`.
 
 ## Results
 
-Figures on the schematic (transistors with junction areas and estimated wire loads; ngspice on the
-kit's models), from the sign-off run of this design (`signoff run signoff/clamp.toml`, 21 December 2026).
-Nothing is drawn or extracted yet and the real-number model is not built, so no figure comes from either.
-'3 sigma' is the spread about the mean of 30 fixed-seed mismatch samples.
+From the CI run of commit 614dcb6 (`.ci/run` on a clean clone, 22 December 2026: `make test`, that is
+`signoff run` of signoff/cfia.toml and of signoff/clamp.toml). Every figure is ngspice on the kit's
+models with **the CFIA extracted** from its drawing (Magic, capacitance only) and every other block
+(headstage, R_f, tail filter, outbuf, vmid, bias, chopdrv) **on its schematic**; none is from the
+real-number model, which is not built. '3 sigma' is the spread about the mean of 30 fixed-seed mismatch
+samples; the extraction draws the mismatch of each finger on its own.
 
 | row (limit) | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|
-| transimpedance at tt (24.75–25.25 MΩ) | 25.05 MΩ | | | met |
-| transimpedance at every corner (17.5–32.5 MΩ) | 25.05 MΩ | 30.97 MΩ | 18.59 MΩ | met |
-| bandwidth (≥ 10 kHz) | 37.1 kHz | 25.7 kHz | 61.9 kHz | met |
-| INL at V_clamp 0.42 / 0.58 V (≤ 0.15 %) | 0.029 / 0.045 % | 0.107 / 0.051 % | 0.124 / 0.060 % | met |
-| noise, 1 Hz–10 kHz, 20 pF, chopped .noise estimate (≤ 5 pA) | 5.07 pA | 4.34 pA | 6.46 pA | **missed** at tt and fast_hot (pending) |
-| noise with the model cell (reported) | 8.09 pA | 7.42 pA | 9.45 pA | reported |
-| residual offset, 3 sigma about the mean (±4 pA) | −16.7 … 13.3 pA | −21.3 … 13.2 pA | −10.3 … 18.6 pA | **missed** (pending) |
-| headstage offset, 3 sigma (reported) | −0.84 … 0.97 mV | | | reported |
-| clamp step, settled shift, worst of 10 samples (≤ 5 pA) | 0.95 pA | 1.10 pA | 0.74 pA | met |
-| power (≤ 1.3 mW at tt) | 0.616 mW | | | met |
-| headstage phase margin (≥ 55°) | 69.6° | 75.0° | 58.8° | met |
-| CFIA loop phase margin (≥ 55°) | 88.4° | 89.2° | 87.2° | met |
-| bias start-up (≤ 50 µs) | 0 µs | 0.52 µs | 0 µs | met (the core is within 2 % when the supply arrives) |
+| transimpedance at tt (24.75–25.25 MΩ) | 25.00 MΩ | | | met |
+| transimpedance at every corner (17.5–32.5 MΩ) | 25.00 MΩ | 30.92 MΩ | 18.55 MΩ | met |
+| bandwidth (≥ 10 kHz) | 44.8 kHz | 30.6 kHz | 75.6 kHz | met |
+| INL at V_clamp 0.42 / 0.58 V (≤ 0.15 %) | 0.021 / 0.039 % | 0.037 / 0.092 % | 0.136 / 0.066 % | met |
+| noise, 1 Hz–10 kHz, 20 pF, chopped .noise estimate (≤ 5 pA) | 3.86 pA | 3.32 pA | 4.90 pA | met |
+| noise, stretch (≤ 4.5 pA; gates nothing) | 3.86 pA | 3.32 pA | 4.90 pA | missed at fast_hot (stretch) |
+| noise with the model cell (reported) | 7.40 pA | 6.87 pA | 8.46 pA | reported |
+| residual offset, 3 sigma about the mean (±4 pA) | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | met |
+| residual offset with a 45 % clock (±4 pA) | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | met |
+| headstage offset, 3 sigma (reported) | −0.79 … 0.86 mV | | | reported |
+| clamp step, settled shift, worst of 10 samples (≤ 5 pA) | 0.29 pA | 0.37 pA | 0.45 pA | met |
+| OUT − VMID ripple, peak to peak, unfiltered, 30 samples (reported) | 12.2 … 43.5 mV | 3.9 … 36.6 mV | 28.8 … 58.9 mV | reported |
+| power (≤ 1.3 mW at tt) | 0.869 mW | | | met |
+| headstage phase margin (≥ 55°) | 68.8° | 74.4° | 58.0° | met |
+| CFIA loop phase margin (≥ 55°) | 88.0° | 88.7° | 87.0° | met |
+| bias start-up (≤ 50 µs) | 0 µs | 0.61 µs | 0 µs | met (the core is within 2 % when the supply arrives) |
 | SFDR on the model (≥ 55 dB), model agreement (≤ 1 %) | | | | model not built (pending) |
 | logic bench, reset, slack, routing | | | | logic not built (pending) |
 
-The project's own rows (block budgets and the design reviews' cases) are in `signoff/clamp.toml`; those
-missed (hs_opamp's white noise at fast_hot, the CFIA's gain window at slow_cold and its systematic
-offset at tt) are on the pending list with their figures. The review table in `docs/review.md` gives
-the run behind each finding.
+The drawn CFIA alone (signoff/cfia.toml, the same CI run): DRC clean in Magic's full rules and the
+kit's KLayout deck, LVS match by netgen, its row cfia_gain (chopped gain, 2 ± 1 %) 2.0000 / 2.0102 /
+1.9909 at tt / slow_cold / fast_hot, extracted: **SIGNOFF PASS**. Its area is 49,951 µm² (179.8 ×
+277.8 µm, not compacted); a picture is in `docs/img/cfia_layout.png`.
+
+The project's own rows (block budgets and the design reviews' cases) are in `signoff/clamp.toml`; of
+them only cfia_chopped_gain misses at the sign-off corners (2.0102 at slow_cold, 1.9909 at fast_hot,
+against 2 ± 0.3 %), on the pending list with its cause. The crossings of the specification's ranges
+outside the three corners are in `docs/crossings.md`, their misses on the pending list too. The
+review table in `docs/review.md` gives the run behind each finding.
 
 ## Commands
 
     make typical    # the channel's main job at typical: the model cell at two clamp levels, figures printed
+    make layout     # draws the CFIA (layout/cfia.py, klayout.db under $PYTHON_EXE) into build/gds/cfia.gds
     make test       # the tests: pytest, then `signoff run` on each configuration in signoff/ (CI runs this)
 
-`make plots` redraws the datasheet's curves in `docs/img/` (outside CI).
+`make plots` redraws the datasheet's curves in `docs/img/`, `make layout-png` the layout's picture, and
+`make crossings` runs the crossings of `docs/crossings.md` (all outside CI). `make test` builds the GDS
+before sign-off; it is never committed.
 
 ## Sign-off
 
@@ -77,7 +93,9 @@ The project needs the sign-off command `signoff` (installed on the machine; read
 judges what the project built: it runs the benches at the three corners of `signoff/clamp.limits.toml`
 (the specification's limits, an equal copy of the locked file), with fixed-seed mismatch samples where
 the rows ask for them, and holds every figure to its limit. `signoff/clamp.toml` includes the limits and
-adds the library, the benches and the project's own rows. Its last line is the verdict: only
+adds the library, the benches and the project's own rows; it simulates the CFIA as extracted from
+`build/gds/cfia.gds`. `signoff/cfia.toml` includes the locked `signoff/cfia.limits.toml` and judges the
+drawn CFIA alone: DRC, LVS, extraction and its gain. Each run's last line is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which CI prints: every figure not yet met, with its measured value and reason, and
 every part of the specification not built yet.
@@ -88,6 +106,7 @@ every part of the specification not built yet.
 - `docs/review.md`: the review table, one line for each finding of the design reviews and the run that
   shows it.
 - `docs/design-notes.md`: each design failure met on the way, with its cause and fix.
+- `docs/crossings.md`: the blocks' shortest benches at the crossings of the specification's ranges.
 - `docs/ci-time.md`: seconds per chopper period at each corner and CI's time.
 
 The reference design that set the targets: P. Weerakoon, F. Sigworth and E. Culurciello, "Integrated

@@ -1,38 +1,60 @@
 # CI time
 
-What CI runs: `make test`, that is the pytest tests (under a second) and `signoff run signoff/clamp.toml`,
-whole, which simulates every bench at the corners its rows ask for. The channel's transients are the
-cost: each chopper period (10 us) of the whole channel on transistors.
+What CI runs: `make test`, that is the pytest tests (under a second), `make layout` (the CFIA's GDS, a
+few seconds), then `signoff run` of signoff/cfia.toml (DRC, LVS and extraction of the drawn CFIA, its
+cfia bench at three corners, its layout fault) and of signoff/clamp.toml, whole, which simulates every
+bench at the corners its rows ask for with the CFIA extracted. The channel's transients are the cost:
+each chopper period (10 us) of the whole channel on transistors.
+
+CI's wall time, CI run of commit 614dcb6 (`.ci/run` on a clean clone with an empty HOME, 22 December
+2026, 8 cores): **3514 s (58.6 minutes)**, of which signoff/cfia.toml took about 8 minutes (its spec
+check 431 s) and signoff/clamp.toml's spec check 3068 s. CI aims at 30 minutes: this misses it.
 
 ## Seconds per chopper period of the channel's decks
 
-From the sign-off run of the 21 December 2026 design (signoff run signoff/clamp.toml -j 8, eight runs side
-by side on an 8-core machine), each run's wall time (its netlist written to its log closed) divided by
-the chopper periods it simulates. The figure includes the operating points and ngspice's re-reading of
-the deck at each alterparam, so it is an upper bound on the transient alone.
+From that CI run, eight runs side by side: each run's wall time (its deck written to its log closed)
+divided by the chopper periods it simulates, the mean over the runs of each corner. It includes the
+operating points and ngspice's re-reading of the deck at each alterparam, so it is an upper bound on
+the transient alone. The column "before" is the same figure from the sign-off run of 21 December 2026,
+all schematic.
 
-| deck | periods a run | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| clamp (2 levels x 6.2 periods) | 12.4 | 1.58 s | 1.64 s | 1.63 s |
-| power (6.2 periods) | 6.2 | 1.93 s | - | - |
-| inl (a 55-period staircase) | 55.2 | 2.02 s | 1.84 s | 1.94 s |
-| step (18.2 periods) | 18.2 | 2.06 s | 1.96 s | 1.90 s |
-| offset (2 x 4.2 periods, 2 operating points) | 8.4 | 2.45 s | 2.44 s | 2.33 s |
+| deck | periods a run | tt | slow_cold | fast_hot | before (tt) |
+|---|---|---|---|---|---|
+| clamp (2 levels x 6.2 periods) | 12.4 | 14.8 s | 13.2 s | 11.7 s | 1.58 s |
+| power (6.2 periods) | 6.2 | 16.3 s | - | - | 1.93 s |
+| inl (a 55-period staircase) | 55.2 | 12.4 s | 11.5 s | 11.2 s | 2.02 s |
+| step (18.2 periods) | 18.2 | 13.2 s | 12.5 s | 12.8 s | 2.06 s |
+| offset (2 x 4.2 periods, 2 operating points) | 8.4 | 11.8 s | 11.7 s | 10.5 s | 2.45 s |
 
-## The periods CI simulates
+## Core time by bench (that CI run)
 
-| bench | runs | periods a run | periods |
-|---|---|---|---|
-| offset (30 samples x 3 corners) | 90 | 8.4 | 756 |
-| step (10 samples x 3 corners) | 30 | 18.2 | 546 |
-| inl (2 V_clamp x 3 corners) | 6 | 55.2 | 331 |
-| clamp (3 corners) | 3 | 12.4 | 37 |
-| power (tt) | 1 | 6.2 | 6 |
-| in all | | | about 1,680 |
+| bench | runs | core-seconds |
+|---|---|---|
+| offset (30 samples x 3 corners) | 90 | 8577 |
+| step (10 samples x 3 corners) | 30 | 7016 |
+| inl (2 V_clamp x 3 corners) | 6 | 3874 |
+| cfia (3 corners) | 3 | 1191 |
+| powerup (3 corners; a 10 us and a 1 ms ramp, chopping held) | 3 | 655 |
+| clamp (3 corners) | 3 | 492 |
+| stepmem (3 corners, chopping held) | 3 | 291 |
+| noise (3 corners) | 3 | 260 |
+| stab, ocslope, chopdrv, power, ac, hs, startup, hsrf, vmid | 23 | 557 |
+| in all | | 22,913 (382 core-minutes: 47.7 minutes of wall time on 8 cores) |
 
-At about 2 s a period that is about 56 minutes of one core; the .noise, .ac and block benches add about
-3 minutes more. The whole sign-off run took 8 min 10 s of wall time on 8 cores (62.8 core-minutes);
-on a 2-core machine it would take about 32 minutes. The lengths that keep it there are the design
-review's (DR-12): offset at most 20 periods (8.4 here), step at most 60 (18.2), INL 11 levels (a staircase
-of 5 periods a level in place of 8), clamp from an operating point at each level (2 x 6.2 in place of 800).
-The full clamp protocol on the model cell is not a CI job; no make target runs it yet.
+## Why, and what would bring it down
+
+The channel's decks are five to six times slower a chopper period than on 21 December, and the cause is
+the extracted CFIA. Written as drawn, cells/cfia.spice has 99 elements, each MOSFET one instance with
+m = mult = its fingers, which ngspice evaluates once; the extraction has 523 transistors (each finger its
+own, with its own mismatch draw) and 653 capacitors, several times the device evaluations of all the other
+blocks together.
+
+The counts of samples are the specification's (30 for the offset, 10 for the clamp step) and were not
+cut, nor were the benches shortened. What would bring CI back toward 30 minutes, none of it done:
+- fewer, wider fingers in the drawing where the rules allow (a p-diffusion within 15 um of its n-tap
+  allows fingers up to about 28 um with taps at both ends; the tails are 36 fingers of 22.22 um each);
+- a netlist of the project's own for signoff's `extracted` key, holding each matched group's fingers in
+  one instance with Magic's capacitance, if its mismatch can be kept per finger;
+- a shorter offset bench (8.4 periods a run; DR-12 allows 20, so it is already short).
+
+A 2-core machine would take about 3 hours 15 minutes.

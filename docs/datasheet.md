@@ -1,8 +1,9 @@
 # Datasheet: outrigger-clamp patch-clamp headstage channel (SKY130)
 
-Status: first cut, schematic only (transistors with junction areas and estimated wire loads, no layout
-yet). Every figure below is from ngspice on the kit's models, on the schematic, from the sign-off run
-named under each table; none is from the model or an extraction, which do not exist yet.
+Status: the CFIA is drawn (DRC clean, LVS matched) and simulated from its extraction (capacitance only);
+every other block is a transistor-level schematic with junction areas. Every figure below is ngspice on
+the kit's models from the CI run of commit 614dcb6 (`make test`, 22 December 2026) unless a line names
+another run; "extracted CFIA" is that mix. None is from the real-number model, which is not built.
 
 ## What it is
 
@@ -20,7 +21,7 @@ instrumentation amplifier with a gain of 2 reads HS − V_clamp, so that
 | VCLAMP | analog in | clamp voltage for the headstage, 0.42–0.58 V |
 | VCLAMP_S | analog in | the same clamp voltage, sensed by the CFIA; join it to VCLAMP at the source, not on chip, so that the input chopper's kickback goes into the source |
 | CLK_CHOP | digital in | 200 kHz chopper clock, any duty cycle (it is divided by two: chopping at 100 kHz) |
-| RST_N | digital in | low: phase A held, divider reset |
+| RST_N | digital in | low: phase A held, divider reset, the headstage tail's filter bypassed (FEN low) |
 | CHOP_EN | digital in | low: phase A held (choppers static) |
 | OUT | analog out | the reading, drives 10 pF |
 | VMID | analog out | the reading's reference, VDD/2 buffered; read OUT against it |
@@ -30,37 +31,70 @@ instrumentation amplifier with a gain of 2 reads HS − V_clamp, so that
 
 Supply 1.62–1.98 V, 0–85 °C; V_clamp 0.5 V ± 80 mV; bath at 0.5 V. Corners of the sign-off: tt (1.8 V,
 27 °C, V_clamp 0.5 V), slow_cold (ss, res and cap high, 1.62 V, 0 °C, V_clamp 0.58 V), fast_hot (ff, res and
-cap low, 1.98 V, 85 °C, V_clamp 0.42 V).
+cap low, 1.98 V, 85 °C, V_clamp 0.42 V). The crossings between them (slow and cold or fast and hot at the
+low supply, passives against transistors, both V_clamp ends) are in "Crossings of the specification's ranges".
 
 ## Electrical characteristics
 
-From the sign-off run of this design (`signoff run signoff/clamp.toml`, 21 December 2026), schematic.
+Extracted CFIA, CI run of commit 614dcb6 (`signoff run signoff/clamp.toml`). 3 sigma: about the mean of
+30 fixed-seed mismatch samples.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| transimpedance | model cell, two clamp levels | 25.05 MΩ | 30.97 MΩ | 18.59 MΩ | 24.75–25.25 at tt; 17.5–32.5 |
+| transimpedance | model cell, two clamp levels | 25.00 MΩ | 30.92 MΩ | 18.55 MΩ | 24.75–25.25 at tt; 17.5–32.5 |
 | R_f | hs_rf alone | 12.50 MΩ | 15.42 MΩ | 9.30 MΩ | 12.5 MΩ ± 0.5 % at tt |
-| −3 dB bandwidth | 20 pF electrode, no cell | 37.1 kHz | 25.7 kHz | 61.9 kHz | ≥ 10 kHz |
-| INL, ±20 nA | V_clamp 0.42 / 0.58 V | 0.029 / 0.045 % | 0.107 / 0.051 % | 0.124 / 0.060 % | ≤ 0.15 % |
-| input noise, 1 Hz–10 kHz | 20 pF, chopped .noise estimate | 5.07 pA | 4.34 pA | 6.46 pA | ≤ 5 pA (missed) |
-| input noise, as ngspice gives it | choppers held, 1/f unchopped | 8.35 pA | 7.30 pA | 10.49 pA | – |
-| input noise with the cell | 4 MΩ, 150 pF ∥ 15 MΩ | 8.09 pA | 7.42 pA | 9.45 pA | reported |
-| residual offset | 3 sigma about the mean, 30 samples | −16.7 … 13.3 pA | −21.3 … 13.2 pA | −10.3 … 18.6 pA | ±4 pA (missed) |
-| headstage offset | 3 sigma, 30 samples | −0.84 … 0.97 mV | – | – | reported |
-| clamp-step shift | 160 mV, no cell, worst of 10 samples | 0.95 pA | 1.10 pA | 0.74 pA | ≤ 5 pA |
-| supply power | idle, chopping | 0.616 mW | – | – | ≤ 1.3 mW at tt |
-| headstage phase margin | 20 pF electrode | 69.6° | 75.0° | 58.8° | ≥ 55° |
-| CFIA loop phase margin | 10 pF | 88.4° | 89.2° | 87.2° | ≥ 55° |
-| CFIA gain, choppers running | cfia bench | 2.0034 | 2.0132 | 1.9944 | 2 ± 0.3 % (budget; missed at slow_cold) |
+| −3 dB bandwidth | 20 pF electrode, no cell | 44.8 kHz | 30.6 kHz | 75.6 kHz | ≥ 10 kHz |
+| INL, ±20 nA | V_clamp 0.42 / 0.58 V | 0.021 / 0.039 % | 0.037 / 0.092 % | 0.136 / 0.066 % | ≤ 0.15 % |
+| input noise, 1 Hz–10 kHz | 20 pF, chopped .noise estimate | 3.86 pA | 3.32 pA | 4.90 pA | ≤ 5 pA |
+| input noise, as ngspice gives it | choppers held, 1/f unchopped | 4.60 pA | 3.86 pA | 6.01 pA | – |
+| input noise with the cell | 4 MΩ, 150 pF ∥ 15 MΩ | 7.40 pA | 6.87 pA | 8.46 pA | reported |
+| residual offset | 3 sigma, 30 samples | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | ±4 pA |
+| residual offset, 45 % clock | 3 sigma, 30 samples | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | ±4 pA |
+| headstage offset | 3 sigma, 30 samples | −0.79 … 0.86 mV | – | – | reported |
+| OUT − VMID ripple, peak to peak | unfiltered, 30 samples: lowest, mean, highest | 12.2, 22.9, 43.5 mV | 3.9, 15.4, 36.6 mV | 28.8, 39.3, 58.9 mV | reported (see Using it) |
+| clamp-step shift | 160 mV, no cell, worst of 10 samples | 0.29 pA | 0.37 pA | 0.45 pA | ≤ 5 pA |
+| step memory | the clamp-step reading's part still decaying with the tail filter, against the reading 40 ms later, choppers held | 0.086 pA | 0.103 pA | 0.094 pA | ≤ 1 pA (project row) |
+| supply power | idle, chopping | 0.869 mW | – | – | ≤ 1.3 mW at tt |
+| headstage phase margin | 20 pF electrode | 68.8° | 74.4° | 58.0° | ≥ 55° |
+| CFIA loop phase margin | 10 pF | 88.0° | 88.7° | 87.0° | ≥ 55° |
+| CFIA gain, choppers running | cfia bench | 2.0000 | 2.0102 | 1.9909 | 2 ± 1 % (the specification's cfia_gain); 2 ± 0.3 % budget, missed at slow_cold and fast_hot |
 | bias reference | – | 4.99 µA | 4.28 µA | 6.03 µA | 5 µA ± 30 % |
-| start-up | ramps of 10 µs, 1 ms, and one pausing at 1.0 V | 0 µs | 0.52 µs | 0 µs | ≤ 50 µs |
+| start-up | ramps of 10 µs, 1 ms, and one pausing at 1.0 V | 0 µs | 0.61 µs | 0 µs | ≤ 50 µs |
+| power-up to a settled reading | 10 µs ramp, RST_N high from the start, chopping held | 136 µs | 203 µs | 93 µs | ≤ 320 µs (project row) |
 | VMID error | CH2 divider and ±1 µA | 0.068 % | 0.066 % | 0.089 % | ±1 % |
-| chopper phases | dead time / overlap | 4.1 / 4.1 ns | 6.2 / 6.2 ns | 3.1 / 3.1 ns | 2–8 ns |
-| phase balance, 45 % and 50 % clock | abs(T_A − T_B) | 0.23 ns | 0.19 ns | 0.14 ns | ≤ 1 ns |
+| chopper phases | dead time / overlap (PA/PB, QA/QB) | 4.1 / 4.2 ns | 6.2 / 6.2 ns | 3.1 / 3.2 ns | 2–8 ns |
+| phase balance, 45 % and 50 % clock | abs(T_A − T_B) | 0.16 ns | 0.31 ns | 0.09 ns | ≤ 1 ns |
+
+### Where the noise comes from
+
+The chopped .noise estimate of the table above, split by block (each block's devices summed in power;
+measure/chopped_noise.py, the noise bench's post.log of the same run), pA rms in 1 Hz–10 kHz:
+
+| block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| R_f (hs_rf; 4kT/R restored, the kit's res_xhigh_po is silent in .noise) | 3.64 | 3.13 | 4.61 |
+| cfia (extracted) | 0.94 | 0.77 | 1.29 |
+| hs_opamp | 0.83 | 0.78 | 0.96 |
+| hs_tailf (the tail's low-pass) | 0.21 | 0.14 | 0.29 |
+| bias | 0.14 | 0.11 | 0.26 |
+| bench (the electrode's source and bath) | 0.14 | 0.13 | 0.15 |
+| outbuf | 0.02 | 0.02 | 0.02 |
+| vmid | 0.02 | 0.02 | 0.02 |
+| chopdrv | < 0.001 | < 0.001 | < 0.001 |
+| all, root sum of squares | 3.86 | 3.32 | 4.90 |
+
+### The drawn CFIA
+
+signoff/cfia.toml in the same CI run: Magic DRC and the kit's KLayout deck clean, netgen LVS "Circuits
+match uniquely", 4.83 pF of extracted wiring in all; chopped gain 2.0000 / 2.0102 / 1.9909 (tt /
+slow_cold / fast_hot) against 2 ± 1 %. 179.8 × 277.8 µm (49,951 µm²), not compacted.
+
+![The drawn CFIA: sinks at the bottom, the fold, the inputs (CH2, CH1, the dividers, the Gm array), the tails at the top](img/cfia_layout.png)
 
 ## Curves
 
-All at tt, schematic, from `make plots` (the ac, noise and step benches).
+All at tt, from `make plots` (the ac, noise and step benches), drawn before the CFIA was drawn: schematic
+of the fifth-cut CFIA. They were not redrawn on the extraction.
 
 ![Transimpedance against frequency](img/transimpedance.png)
 
@@ -72,8 +106,19 @@ All at tt, schematic, from `make plots` (the ac, noise and step benches).
 
 - Null the pipette offset by moving VCLAMP (not VCLAMP_S) by minus the headstage offset: the residual
   then is the chopped path's own.
-- The reading is the average over whole chopper periods (10 µs); OUT carries a triangular chopper ripple
-  of a few mV at 100 kHz.
+- Read OUT against VMID averaged over whole chopper periods (10 µs), or filter below 100 kHz first. OUT
+  carries a chopper-rate ripple of 4–59 mV peak to peak (table): mostly the chopped input offset of the
+  CFIA as a square wave at 100 kHz, since the CFIA's loop (unity gain at 120–180 kHz) follows it, plus a
+  step of a few mV at each swap from CH2's PMOS channel charge onto OUT (design notes, instrumentation
+  amplifier, entry 25). Its mean over a period is the reading; an ADC that samples OUT without averaging
+  or filtering aliases all of it.
+- Power-up: with RST_N high from the start, a 10 µs supply ramp gives a settled reading 93–203 µs after
+  VDD reaches 1.62 V (table). The bias block's ready timer starts with its core, not with a supply-good
+  condition, so a slower ramp is not covered: a ramp of 1 ms leaves the reading unsettled for 13.5 ms
+  (fast_hot) to 19.7 ms (tt), over 60 ms at slow_cold, with the electrode up to 1.16 V off V_clamp at
+  tt and fast_hot meanwhile (powerup bench, powerup_slow_us and in_dev_slow_mv, reported). With a slow
+  supply, hold RST_N low until the supply is good: the tail filter stays bypassed while RST_N is low
+  (that use was not simulated).
 - The clamp step saturates the headstage for tens of microseconds while the electrode charges through
   R_f; the reading recovers without latching (step bench).
-- Series-resistance and capacitance compensation are not part of this channel yet.
+- Series-resistance and capacitance compensation are not part of this channel.

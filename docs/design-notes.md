@@ -860,6 +860,29 @@ and 104 uV (5.7, 4.2 and 8.3 pA).
   slowly settling or ringing bias loop would do this). With the continuous-time CI budget in mind the
   first bias stays; the noise that it lets through is on the pending list with the noise row.
 
+## Noise by block at each corner (extracted CFIA)
+
+The noise bench's chopped estimate split by block (measure/chopped_noise.py: each device's share of the
+held-phase spectra, its 1/f part removed where a chopper follows it, summed in power by the cell it sits
+in), from the CI run of commit 614dcb6 (CFIA extracted, every other block on its schematic), pA rms in
+1 Hz–10 kHz with the 20 pF electrode. The same table is in the datasheet.
+
+| block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| R_f (4kT/R restored) | 3.641 | 3.128 | 4.612 |
+| cfia | 0.939 | 0.769 | 1.293 |
+| hs_opamp (without its tail filter) | 0.830 | 0.776 | 0.957 |
+| hs_tailf | 0.212 | 0.144 | 0.294 |
+| bias | 0.136 | 0.107 | 0.263 |
+| the bench's own sources | 0.135 | 0.129 | 0.149 |
+| outbuf | 0.021 | 0.021 | 0.022 |
+| vmid | 0.018 | 0.018 | 0.021 |
+| chopdrv | 0.000 | 0.000 | 0.000 |
+| channel (row noise, ≤ 5) | 3.861 | 3.321 | 4.903 |
+
+Everything but R_f adds 1.66 pA rss at fast_hot against the 1.9 pA that R_f's 4.61 pA leaves under 5 pA;
+the CFIA's share is the same as its schematic's (written as drawn) to three digits.
+
 ## Layout of the CFIA
 
 cfia is drawn (layout/cfia.py, `make layout` writes build/gds/cfia.gds; the GDS is never committed, CI
