@@ -13,7 +13,7 @@
 *   into VN; once VN is up, MDN holds X at VSS and MS has V_GS = -VN (off).  MDP's bleed is the only
 *   start-up current left once running (four long devices in series, gate on VN).
 * PMOS units: pfet_01v8_lvt 8/2 (V_SG ~ 0.6 V at 2.5 uA leaves headroom at 1.62 V; L = 2 for low lambda).
-* Ready and filter enable (the design review, RV-8): once the core runs (detector X low), a 20 nA copy of I_P
+* Ready and filter enable (the design review, RV-8): once the core runs (detector X low), a 25 nA copy of I_P
 *   charges T (3.2 pF MIM); T past the NAND's threshold means ready. NRDY (NOT ready) holds hs_opamp's input
 *   clamp; FEN = ready AND RST_N releases the bypass of the headstage tail's filter (hs_tailf): the filter is
 *   bypassed while the bias is not ready or RST_N is low. The delay has to outlast the headstage's own bias
@@ -73,7 +73,7 @@ XMDP6 XM6 VN XM5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 p
 XMDP7 XM7 VN XM6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDP8 X   VN XM7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ---- ready timer and filter enable
-* MRT: 0.42/12 on VP, ~20 nA (1/190 of a unit); MRS (gate X) holds T at VSS while the core is dead
+* MRT: 0.42/12 on VP, about 25 nA at tt (scratch operating point with T held at 0.5 V); MRS (gate X) holds T at VSS while the core is dead
 XMRT T   VP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRS T   X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * CT: 3.2 pF MIM

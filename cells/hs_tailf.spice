@@ -2,7 +2,8 @@
 * Why (the design review, RV-2): the tail current's fractional noise (the bias block's reference, the IB
 *   mirror, the PB diode) moved TAIL by dI_T/(2 gm1), and the pair's ~20 pF of gate capacitance at INN turned
 *   that into input current rising with f: 3.5 pA of the channel's 6.46 pA at fast_hot. Filtered here, the
-*   bias block and this cell give 0.22 and 0.29 pA there (noise bench, chopped estimate, schematic).
+*   bias block and this cell give 0.26 and 0.29 pA there (noise bench, chopped estimate; CI run of commit
+*   614dcb6, the CFIA extracted, these cells on their schematics).
 * The formula in the noise paragraph below reads I_rms = C_gg (gm/I)_T/(gm/I)_1 sqrt(8 pi kT B f_c/C) at a
 *   fixed corner f_c: the review's 0.3 pA x sqrt(100 pF/C).
 * R: 30 pfet_01v8_lvt 0.42/20 in series, gates on VSS: each in triode at V_DS ~ 0 (the filter carries no DC

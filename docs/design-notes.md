@@ -881,7 +881,8 @@ in), from the CI run of commit 614dcb6 (CFIA extracted, every other block on its
 | channel (row noise, ≤ 5) | 3.861 | 3.321 | 4.903 |
 
 Everything but R_f adds 1.66 pA rss at fast_hot against the 1.9 pA that R_f's 4.61 pA leaves under 5 pA;
-the CFIA's share is the same as its schematic's (written as drawn) to three digits.
+the CFIA's share is the same to three digits as on the fifth cut's schematic with whole device widths
+(4.90 pA, CFIA 1.29 pA at fast_hot); the schematic written as drawn was not run through the noise bench.
 
 ## Layout of the CFIA
 
@@ -953,8 +954,8 @@ their own strips.
 
 The channel's rows on the extraction are in the README's results; the binding noise row at fast_hot,
 the one bench run on the extraction while drawing was checked (`signoff sim signoff/clamp.toml noise
---corner fast_hot`), gave 4.903 pA rms with the CFIA's share 1.293 pA, the same as the schematic written
-as drawn to three digits; the noise estimate found the eight extracted fingers of the four devices after
+--corner fast_hot`), gave 4.903 pA rms with the CFIA's share 1.293 pA, the same to three digits as the
+fifth cut's schematic with whole device widths (4.90 and 1.29 pA); the noise estimate found the eight extracted fingers of the four devices after
 the demodulators by their nets (post.log, "kept after a demodulator").
 
 ### Rules and traps that bit (each found on a test cell drawn with the same functions, and mended)

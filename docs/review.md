@@ -14,7 +14,7 @@ also in signoff/pending where a row judges them.
 | DR-1 swings at nominal R_f | inl bench at both V_clamp ends (row inl at every corner); hs bench a0_lo_db (OUT at 0.11 V) | inl 0.021 / 0.039 % (tt), 0.037 / 0.092 % (slow_cold), 0.136 / 0.066 % (fast_hot) at V_clamp 0.42 / 0.58 V; a0_lo_db 97.4 / 100.2 / 87.8 | CI run, extracted CFIA | met (fast_hot at 0.42 V is 0.014 % from the bar) |
 | DR-2 VMID sag under the CH2 divider | vmid bench: vmid_err_pct with a 300 kOhm divider and 1 uA either way (row vmid_accuracy) | 0.068 / 0.066 / 0.089 % | CI run (schematic of vmid) | met |
 | DR-3 switch resistance across the signal range | cfia bench: dron_pct, CH2's R_on change over OUT 0.16–1.46 V (row cfia_switch_resistance); gain_chop (row cfia_chopped_gain) | dron_pct 0.0094 / 0.0291 / 0.0048 % of 2 R_div (≤ 0.03); gain_chop 2.0000 / 2.0102 / 1.9909 | CI run, extracted CFIA | ΔR_on met; the gain window 2 ± 0.3 % is pending: its cause is Gm1 against Gm2 at different common modes, not CH2 (design notes) |
-| DR-4 R_f's temperature coefficient | hsrf bench rf_tc_err_pct at 0, 27, 85 C (row rf_temperature); noise bench rf_noise_ratio (row rf_thermal_noise) | rf_tc_err_pct within 0.0013 %; R_f 12.50 / 15.42 / 9.30 MOhm; rf_noise_ratio 1.0001 / 1.0001 / 1.0000 | CI run | met |
+| DR-4 R_f's temperature coefficient | hsrf bench rf_tc_err_pct at 0, 27, 85 C (row rf_temperature); noise bench rf_noise_ratio (row rf_thermal_noise) | rf_tc_err_pct within 0.0014 %; R_f 12.50 / 15.42 / 9.30 MOhm; rf_noise_ratio 1.0001 / 1.0001 / 1.0000 | CI run | met |
 | DR-5 noise budget | noise bench: irn_pa (chopped estimate by measure/chopped_noise.py) at every corner (row noise), shares by block | 3.86 / 3.32 / 4.90 pA; at fast_hot R_f 4.61, cfia 1.29, hs_opamp 0.96, hs_tailf 0.29, bias 0.26 pA | CI run, extracted CFIA | met (the stretch row, 4.5 pA, misses at fast_hot; it gates nothing) |
 | DR-6 headstage phase margin | stab bench pm_hs_deg at every corner (row pm_headstage); hs bench gbw (row hs_gbw) | pm 68.8 / 74.4 / 58.0 deg; gbw 6.62 / 6.28 / 5.59 MHz; at the crossings pm 57.8–74.4 deg, gbw 4.969 MHz at ff_rhigh_cold_hi | CI run; crossings record (make crossings) | met at the sign-off corners; hs_gbw at one crossing is pending (crossing-hs-gbw) |
 | DR-7 dead time on the current-carrying choppers | chopdrv: break-before-make PA/PB, make-before-break QA/QB with the CFIA as load (rows cfia_dead_time, cfia_overlap and their back edges); dead-time sweep benches/deadtime.sp (outside CI) | dead time 4.1 / 6.2 / 3.1 ns, overlap 4.2 / 6.2 / 3.2 ns; the sweep: res_uv about −4 uV per ns of CH1/CH2 dead time, none against the CH3/CH4 overlap (no chopper joins x to OC now) | CI run; the sweep: tt, schematic, design notes (instrumentation amplifier, entry 26) | met; the dead-time term is the likely cause of the crossing miss crossing-cfia-residual (pending) |
