@@ -1,11 +1,14 @@
 """The chopped noise estimate on spectra whose integrals are known."""
 import math
+import os
+import shutil
 
 import pytest
 
 import rawmaker
 from measure import chopped_noise, rawfile
 
+ONE_PFET_CFIA = os.path.join(os.path.dirname(__file__), "cases", "one_pfet_cfia.spice")
 FREQ = [10 ** (k / 20) for k in range(0, 81)]  # 1 Hz to 10 kHz, 20 points a decade, as the bench
 
 
@@ -174,8 +177,7 @@ def test_main_prints_the_block_shares_of_the_worse_phase(tmp_path, capsys):
 
 def test_a_device_found_by_its_net_keeps_its_flicker(tmp_path, capsys):
     write_run(tmp_path, 1e-26, 1e-26)
-    (tmp_path / "cells.spice").write_text(
-        "* cells\n.subckt cfia a b oc vdd\nXM1 oc a b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n.ends cfia\n")
+    shutil.copy(ONE_PFET_CFIA, tmp_path / "cells.spice")
     args = ["--dir", str(tmp_path), "--chopped", "xcfia", "--temp", "27"]
     assert chopped_noise.main(args) == 0
     moved = figures(capsys.readouterr().out)
@@ -188,8 +190,7 @@ def test_a_device_found_by_its_net_keeps_its_flicker(tmp_path, capsys):
 @pytest.mark.parametrize("item", ["cfia:nowhere", "nocell:oc", "cfia"])
 def test_a_kept_net_that_finds_nothing_fails(tmp_path, capsys, item):
     write_run(tmp_path, 1e-26, 1e-26)
-    (tmp_path / "cells.spice").write_text(
-        "* cells\n.subckt cfia a b oc vdd\nXM1 oc a b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n.ends cfia\n")
+    shutil.copy(ONE_PFET_CFIA, tmp_path / "cells.spice")
     args = ["--dir", str(tmp_path), "--chopped", "xcfia", "--temp", "27", "--kept-net", item]
     assert chopped_noise.main(args) == 1
     assert " = " not in capsys.readouterr().out
