@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := cfia
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff layout layout-png typical plots crossings clean
+.PHONY: test pytest signoff layout layout-png typical plots crossings clean synth netlist logic flow
 
 # The test command of the README (and of CI): measurement tests, then every configuration, whole.
 test: pytest signoff
@@ -52,6 +52,29 @@ plots:
 CROSSINGS := ss_cold_lo,ss_cold_hi,ff_hot_low_lo,ff_hot_low_hi,ff_rhigh_cold_lo,ff_rhigh_cold_hi,ss_rlow_hot_lo,ss_rlow_hot_hi
 crossings:
 	-$(SIGNOFF) sim crossings/crossings.toml hs hsrf cfia vmid startup chopdrv stab --corner $(CROSSINGS) -j 2
+
+# ---- The chopper control logic (rtl/chop_ctrl.sv) ----
+# netlist: Yosys to the kit's hd cells at the tt Liberty (rtl/synth.tcl), into build/synth: the gate-level
+# Verilog for the reset test, and the SPICE subcircuit written by rtl/hd_spice.py (build/synth/chop_ctrl.spice).
+# synth: the same, then that SPICE copied over the committed cells/chop_ctrl.spice, which the channel
+# simulates at transistor level. The logic bench fails while the two differ.
+HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+netlist:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -c rtl/synth.tcl
+	$(PYTHON) rtl/hd_spice.py build/synth/chop_ctrl.json $(HD_SPICE) build/synth/chop_ctrl.spice
+
+synth: netlist
+	cp build/synth/chop_ctrl.spice cells/chop_ctrl.spice
+
+# The logic bench (signoff's command bench "logic"): the reset test on the RTL and on the netlist, and the
+# self-checking bench around the model; prints failures and unknown_outputs.
+logic:
+	sh tb/run_logic.sh
+
+# The kit's stock OpenROAD flow on chop_ctrl (signoff's command bench "flow"), built under build/flow.
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
