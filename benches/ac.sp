@@ -8,6 +8,10 @@ vcl  vcl 0 {vclamp}
 xr   in out vmid vcl bath vdd rig
 * the input: I_M drawn out of IN
 iin  in 0 dc 0 ac 1
+* phase A held: chop_ctrl's registers have no defined state in an operating point with RST_N high, so
+* chopdrv's EN (DEN, from chop_ctrl) is pulled low through 10 Ohm, which overrides the cell driving it
+vden den0 0 0
+rden den0 xr.xch.xcore.den 10
 .control
 set num_threads=1
 ac dec 40 10 1meg

@@ -33,6 +33,13 @@ rmem pip bath 15meg
 * which drops it); with phb = 0 the pull is 1 TOhm, open.
 vqsb qsb0 0 {vdd}
 rqsb qsb0 xr.xch.xcore.xdrv.qs {10 + (1-phb)*1e12}
+* chop_ctrl's registers have no defined state in an operating point with RST_N high (no clock edge has
+* reached them), so the phase is set on chopdrv's inputs from chop_ctrl, each through 10 Ohm, which
+* overrides the cell driving it: EN (DEN) low holds phase A, EN and RST_N (DRST_N) high let QS's pull set B.
+vden den0 0 {phb*vdd}
+rden den0 xr.xch.xcore.den 10
+vdrs drs0 0 {vdd}
+rdrs drs0 xr.xch.xcore.drst_n 10
 .control
 set num_threads=1
 set filetype=ascii
@@ -57,6 +64,11 @@ setplot const
 alterparam gnz = 1
 reset
 * the channel, phase A
+op
+let pa_high = v(xr.xch.xcore.pa) gt 0.5*v(vdd)
+let pb_low = v(xr.xch.xcore.pb) lt 0.5*v(vdd)
+let phase_a = pa_high*pb_low
+echo "noise_phase_a = $&phase_a"
 noise v(out,vmid) iin dec 20 1 10k 1
 setplot noise5
 write noise_a.raw all

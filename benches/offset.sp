@@ -37,6 +37,8 @@ meas tran rdmax max rd from=22u to=42u
 meas tran rdmin min rd from=22u to=42u
 let ripple_mv = (rdmax - rdmin)*1e3
 echo "ripple_mv = $&ripple_mv"
+* OUT - VMID over the run, for the datasheet's ripple curve (docs/plots.py)
+write ripple.raw rd
 alterparam duty = 0.45
 reset
 tran 50n 42u

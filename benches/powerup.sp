@@ -36,7 +36,11 @@ rrst rst0 rstn 1k
 ven  en0 0 0
 ren  en0 chopen 1k
 cout out 0 10p
-xch  in vclamp vclamps clk rstn chopen out vmid vdd 0 channel
+vtst tst0 0 0
+rtst tst0 test 1k
+rtstb tst0 testb 1k
+cval valid 0 1p
+xch  in vclamp vclamps clk rstn chopen test testb out valid vmid vdd 0 channel
 .control
 set num_threads=1
 save v(out) v(vmid) v(vcl) v(sup) v(vdd) v(xch.xcore.fen) v(xch.hs) v(in) v(xch.xcore.pbhs) v(xch.xcore.pbfhs)

@@ -22,7 +22,15 @@ rrst rst0 rstn 1k
 ven  en0 0 0
 ren  en0 chopen 1k
 cout out 0 10p
-xch  in vclamp vclamps clk rstn chopen out vmid vdd 0 hsd hs outd channel_core
+vtst tst0 0 0
+rtst tst0 test 1k
+rtstb tst0 testb 1k
+cval valid 0 1p
+xch  in vclamp vclamps clk rstn chopen test testb out valid vmid vdd 0 hsd hs outd channel_core
+* phase A held: chop_ctrl's registers have no defined state in an operating point with RST_N high, so
+* chopdrv's EN (DEN, from chop_ctrl) is pulled low through 10 Ohm, which overrides the cell driving it
+vden den0 0 0
+rden den0 xch.den 10
 * Tian probes
 vths hs hsd dc 0 ac 1
 iths 0 hs dc 0 ac 0

@@ -32,7 +32,16 @@ rrst rst0 rstn 1k
 ven  en0 0 0
 ren  en0 chopen 1k
 cout out 0 10p
-xch  in vclamp vclamps clk rstn chopen out vmid vdd 0 channel
+vtst tst0 0 0
+rtst tst0 test 1k
+rtstb tst0 testb 1k
+cval valid 0 1p
+xch  in vclamp vclamps clk rstn chopen test testb out valid vmid vdd 0 channel
+* choppers held in phase A: with CLK_CHOP still, chop_ctrl's registers keep the state of the operating
+* point, which RST_N high leaves undefined, so chopdrv's EN (DEN, from chop_ctrl) is pulled low through
+* 10 Ohm, which overrides the cell driving it
+vden den0 0 0
+rden den0 xch.xcore.den 10
 .control
 set num_threads=1
 save v(out) v(vmid) v(xch.xcore.pbhs) v(xch.xcore.pbfhs)

@@ -1,8 +1,10 @@
 """Draws the datasheet's curves from the benches' own output at the typical corner (make plots).
 
 Reads what `signoff sim` left under build/signoff: the ac bench's transimpedance (ac_tz.txt), the noise
-bench's phase-A spectra (noise_a.raw) and the step bench's waveforms (step.raw). Writes docs/img/*.png,
-each tagged in its metadata as made by this script.
+bench's phase-A spectra (noise_a.raw, with the chopped estimate's density made from them by
+measure/chopped_noise.py's own functions), the inl bench's points at both V_clamp ends (run.log), the step
+bench's waveforms (step.raw), the offset bench's OUT - VMID of one mismatch sample (ripple.raw) and the model
+bench's SFDR record (sfdr.txt). Writes docs/img/*.png, each tagged in its metadata as made by this script.
 """
 import glob
 import os
@@ -14,7 +16,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import rawfile  # noqa: E402
+from measure import chopped_noise, inl, rawfile, spectrum  # noqa: E402
+from measure import netlist as netlist_mos  # noqa: E402
 
 BUILD = "build/signoff"
 OUT = "docs/img"
@@ -39,23 +42,41 @@ def transimpedance():
     ax.semilogx(freq, mag)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|OUT - VMID| / I_M (MOhm)")
-    ax.set_title("Transimpedance, 20 pF electrode, tt (schematic, ac bench)")
+    ax.set_title("Transimpedance, 20 pF electrode, tt (extracted CFIA, ac bench)")
     ax.grid(True, which="both", alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "transimpedance.png"), dpi=90, metadata=TAG)
+
+
+def chopped_density(columns):
+    """Input-referred density (A^2/Hz) with every chopped device's 1/f replaced by its folded residual, as
+    the noise bench's post-script counts it (--chopped .xcfia., the devices on cfia's x and OC kept)."""
+    freq, gain_sq = chopped_noise._referred(columns)
+    netlist = one("clamp.sim.noise/spec/noise/tt*/cells.spice")
+    kept = [f".{name}." for name in netlist_mos.mos_on_nets(netlist, "cfia", ["x", "OC"])]
+    total = [i * i for i in columns["inoise_spectrum"]]
+    for device, flicker in chopped_noise.flicker_parts(columns).items():
+        if not chopped_noise.is_chopped(device, [".xcfia."], kept):
+            continue
+        flicker_in = [f * f / g for f, g in zip(flicker, gain_sq)]
+        moved = chopped_noise.residual(freq, flicker_in, 100e3)
+        total = [t - f + moved for t, f in zip(total, flicker_in)]
+    return freq, total
 
 
 def noise():
     columns = rawfile.read(one("clamp.sim.noise/spec/noise/tt*/noise_a.raw"))
     freq = columns["frequency"]
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.loglog(freq, [v * 1e15 for v in columns["inoise_spectrum"]], label="held phase, as ngspice gives it")
+    ax.loglog(freq, [v * 1e15 for v in columns["inoise_spectrum"]], label="held phase A, as ngspice gives it")
+    _, chopped = chopped_density(columns)
+    ax.loglog(freq, [max(v, 0) ** 0.5 * 1e15 for v in chopped], label="chopped estimate (the noise row)")
     gain = [o / i for o, i in zip(columns["onoise_spectrum"], columns["inoise_spectrum"])]
     if "onoise_rnz" in columns:
-        ax.loglog(freq, [v / g * 1e15 for v, g in zip(columns["onoise_rnz"], gain)], label="R_f alone (4kT/R_f)")
+        ax.loglog(freq, [v / g * 1e15 for v, g in zip(columns["onoise_rnz"], gain)], label="R_f alone (4kT/R_f), the floor")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input current noise (fA/rtHz)")
-    ax.set_title("Input-referred noise, tt (schematic, noise bench)")
+    ax.set_title("Input-referred noise, tt (extracted CFIA, noise bench)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -70,7 +91,7 @@ def step():
     top.plot(time, columns["v(vclamp)"], label="V_clamp")
     top.set_ylabel("V")
     top.legend(fontsize=7)
-    top.set_title("160 mV clamp step, no cell, tt (schematic)")
+    top.set_title("160 mV clamp step, no cell, tt (extracted CFIA, step bench)")
     bottom.plot(time, [v * 1e3 for v in columns["rd"]])
     bottom.set_ylabel("OUT - VMID (mV)")
     bottom.set_xlabel("time (us)")
@@ -80,8 +101,64 @@ def step():
     fig.savefig(os.path.join(OUT, "clamp_step.png"), dpi=90, metadata=TAG)
 
 
+def inl_curves():
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    logs = sorted(glob.glob(os.path.join(BUILD, "clamp.sim.inl/spec/inl/tt*/run.log")))
+    if len(logs) != 2:
+        raise SystemExit(f"plots: {len(logs)} inl runs at tt under {BUILD}, two (V_clamp 0.42 and 0.58 V) are needed")
+    for log in logs:
+        with open(log) as handle:
+            text = handle.read()
+        found = inl.points(text)
+        deck = open(os.path.join(os.path.dirname(log), "deck.sp")).read() if os.path.exists(
+            os.path.join(os.path.dirname(log), "deck.sp")) else ""
+        level = "0.42 V" if "0.42" in os.path.basename(os.path.dirname(log)) or ".param vclamp=0.42" in deck else "0.58 V"
+        (i0, v0), (i1, v1) = found[0], found[-1]
+        slope = (v1 - v0) / (i1 - i0)
+        ax.plot([i * 1e9 for i, _ in found],
+                [100 * (v - (v0 + slope * (i - i0))) / slope / inl.FULL_SCALE for i, v in found],
+                marker="o", label=f"V_clamp {level}")
+    ax.set_xlabel("input current I_M (nA)")
+    ax.set_ylabel("deviation from the end-point line (% of 20 nA)")
+    ax.set_title("INL, tt (extracted CFIA, inl bench)")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "inl.png"), dpi=90, metadata=TAG)
+
+
+def ripple():
+    columns = rawfile.read(one("clamp.sim.offset/spec/offset/tt*/ripple.raw"))
+    pairs = [(t, v) for t, v in zip(columns["time"], columns["rd"]) if 22e-6 <= t <= 42e-6]
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.plot([t * 1e6 for t, _ in pairs], [v * 1e3 for _, v in pairs])
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("OUT - VMID (mV)")
+    ax.set_title("OUT's ripple over two chopper periods, one mismatch sample, tt\n(extracted CFIA, offset bench)")
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "ripple.png"), dpi=90, metadata=TAG)
+
+
+def model_spectrum():
+    values = spectrum.read(one("clamp.sim.model/spec/model/tt*/sfdr.txt"))
+    freq, level_db = spectrum.spectrum_db(values)
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.plot([f / 1e3 for f in freq], level_db)
+    ax.set_xlim(0, 10)
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("dB against the carrier")
+    ax.set_title("Model output, 18 nA at 1 kHz, tt (model, model bench)")
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "model_spectrum.png"), dpi=90, metadata=TAG)
+
+
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
     transimpedance()
     noise()
     step()
+    inl_curves()
+    ripple()
+    model_spectrum()

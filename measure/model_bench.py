@@ -1,0 +1,247 @@
+"""The command bench "model": the real-number model's parameters from block simulations at one corner, the
+model run on them, and the model against the whole channel on transistors (the architecture, Model).
+
+signoff runs it once for each corner in $SIGNOFF_DIR, with $SIGNOFF_HEADER (the corner's models, temperature
+and params) and $SIGNOFF_NETLIST (the blocks named in the bench's cell list, the CFIA extracted). Every deck
+includes both; nothing is shared with another bench and nothing is cached:
+  hsrf     benches/hsrf.sp's text: R_f at the corner, its temperature coefficient restored      -> rf_ohm
+  hsloop   benches/model/hsloop.sp: hs_opamp open (A0) and in its loop with hs_rf, the 20 pF
+           electrode: the closed loop's pole pair, fitted after R_f / (1 + s R_f C_f) is divided
+           out, and the headstage offset                                                      -> hs_a0, hs_f0_hz, hs_q, hs_vos_v
+  cfia     benches/model/cfia.sp: held-phase .dc sweeps (gains in A and B; a2, a3 of their mean,
+           the chopped transfer), the closed loop's -3 dB, the chopped gain and residual offset,
+           the swap's step and recovery                                                         -> cfia_*, rip_*
+  noise    benches/noise.sp's text: the held-phase spectra, the chopped blocks' 1/f moved to the
+           chopper frequency by measure/chopped_noise.py's functions, fitted as white + 1/f       -> in_white_a2hz, in_flicker_a2
+  channel  benches/clamp.sp's text: the whole channel on transistors, two clamp levels with the
+           model cell: tz_mohm, compared with only; no parameter comes from it
+Then it writes the parameter file (params.txt), runs model/tb_clamp.sv and model/tb_sfdr.sv in Icarus and
+prints, as 'name = number': sfdr_db (measure/spectrum.py on the model's record), tz_model_mohm, tz_chan_mohm,
+tz_err_pct = 100 (tz_model - tz_chan) / tz_chan, and every parameter (model_NAME). It exits non-zero, with a
+message, when a simulation fails or a figure it needs is missing or garbled.
+C_f is the cell's: cap_mim_m3_1 of cells/hs_rf.spice, read from the netlist (its .ac pole would be R_f's
+segment capacitance too, which the pole pair of the loop carries).
+rip_sq_v is 0: these runs have no mismatch (the mismatch ripple is the offset bench's ripple_mv, reported).
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure import chopped_noise, fits, netlist, rawfile  # noqa: E402
+
+FCHOP = 100e3
+FIGURE = re.compile(r"(?m)^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(name, body, workdir):
+    """Writes NAME.sp in workdir: the corner's header, the netlist, the project's top level where the body
+    includes it, then the body with its own includes of the project's files made absolute."""
+    body = re.sub(r"(?m)^\.include\s+(cells|benches)/(\S+)", lambda m: f".include {ROOT}/{m.group(1)}/{m.group(2)}", body)
+    # the cells that the netlist holds are dropped from the body's includes (the cfia bench's own copies)
+    body = re.sub(rf"(?m)^\.include\s+{re.escape(ROOT)}/cells/(outbuf|chopdrv|cfia|hs_opamp|hs_rf|hs_tailf|bias|vmid)\.spice\s*$",
+                  "* (the netlist's copy)", body)
+    title, _, rest = body.partition("\n")
+    text = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      f".include {HD_SPICE}" if "channel.spice" in body else "", rest])
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+HD_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def run(name, body, workdir):
+    """Runs a deck with ngspice in its own folder and returns (folder, the figures it printed)."""
+    folder = os.path.join(workdir, name)
+    os.makedirs(folder, exist_ok=True)
+    path = deck(name, body, folder)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(folder, "run.log"), errors="replace").read()
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", text):
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}); see {folder}/run.log")
+    return folder, {k: float(v) for k, v in FIGURE.findall(text)}
+
+
+def need(figures, name, deckname):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise BenchError(f"{deckname}: no figure {name}")
+    return figures[name]
+
+
+def read_file(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def cf_of_netlist(path):
+    """C_f: the sum of the cap_mim_m3_1 in hs_rf's subcircuit, W x L x 2 fF/um^2 (the kit's area capacitance)."""
+    text = read_file(path)
+    found = re.search(r"(?ims)^\.subckt\s+hs_rf\b(.*?)^\.ends", text)
+    if not found:
+        raise BenchError("no hs_rf in the netlist")
+    total = 0.0
+    for line in found.group(1).splitlines():
+        if "cap_mim_m3_1" in line:
+            w = re.search(r"\bw\s*=\s*([0-9.eE+-]+)", line)
+            l = re.search(r"\bl\s*=\s*([0-9.eE+-]+)", line)
+            m = re.search(r"\bm(?:ult)?\s*=\s*([0-9]+)", line)
+            if not (w and l):
+                raise BenchError(f"C_f: cannot read {line.strip()}")
+            total += float(w.group(1)) * float(l.group(1)) * 2e-15 * (int(m.group(1)) if m else 1)
+    if total <= 0:
+        raise BenchError("no cap_mim_m3_1 in hs_rf")
+    return total
+
+
+def headstage(workdir, rf, cf):
+    folder, figures = run("hsloop", read_file(os.path.join(ROOT, "benches/model/hsloop.sp")), workdir)
+    table = fits.read_table(os.path.join(folder, "hs_ac.txt"), ["frequency", "zr", "zi"])
+    freq = table["frequency"]
+    # HS - V_clamp over the current drawn out of IN (outward positive) is +R_f at low frequency; divide out
+    # R_f/(1 + s R_f C_f)
+    response = [complex(r, i) / (rf / (1 + 2j * math.pi * f * rf * cf)) for f, r, i in zip(freq, table["zr"], table["zi"])]
+    f0, q = fits.pole_pair(freq, response)
+    return {"hs_a0": need(figures, "hs_a0", "hsloop"), "hs_f0_hz": f0, "hs_q": q,
+            "hs_vos_v": need(figures, "hs_vos_v", "hsloop")}
+
+
+def cfia(workdir):
+    folder, figures = run("cfia", read_file(os.path.join(ROOT, "benches/model/cfia.sp")), workdir)
+    if need(figures, "pa_in_a", "cfia") < 0.5 * float(os.environ["SIGNOFF_VDD"]):
+        raise BenchError("cfia: phase A was not held in the phase-A sweep")
+    if need(figures, "pb_in_b", "cfia") < 0.5 * float(os.environ["SIGNOFF_VDD"]):
+        raise BenchError("cfia: phase B was not held in the phase-B sweep")
+    a = fits.read_table(os.path.join(folder, "dc_a.txt"), ["v-sweep", "xi", "y"])
+    b = fits.read_table(os.path.join(folder, "dc_b.txt"), ["v-sweep", "xi", "y"])
+    ca = fits.polyfit(a["xi"], a["y"], 3)
+    cb = fits.polyfit(b["xi"], b["y"], 3)
+    mean = [(p + r) / 2 for p, r in zip(ca, cb)]
+    ac = fits.read_table(os.path.join(folder, "ac_a.txt"), ["frequency", "hr", "hi"])
+    mags = [abs(complex(r, i)) for r, i in zip(ac["hr"], ac["hi"])]
+    edge = mags[0] / math.sqrt(2)
+    fu = None
+    for k in range(1, len(mags)):
+        if mags[k] <= edge < mags[k - 1]:
+            f1, f2 = ac["frequency"][k - 1], ac["frequency"][k]
+            fu = f1 * (f2 / f1) ** ((mags[k - 1] - edge) / (mags[k - 1] - mags[k]))
+            break
+    if fu is None:
+        raise BenchError("cfia: the closed loop does not fall 3 dB within the .ac")
+    wave = fits.read_table(os.path.join(folder, "chop0.txt"), ["time", "d", "pav"])
+    half = 0.5 * float(os.environ["SIGNOFF_VDD"])
+    ab = [t for t in fits.crossings(wave["time"], wave["pav"], half, rising=False) if t > 20e-6]
+    ba = [t for t in fits.crossings(wave["time"], wave["pav"], half, rising=True) if t > 20e-6]
+    if not ab or not ba:
+        raise BenchError("cfia: no swap of the phases after 20 us")
+    # the swap's odd part (the model's step, opposite at the two swaps) after the dead time's spike (10 ns),
+    # over 2 us; the part common to both swaps (a dip of about 2 mV that recovers within about 40 ns at tt)
+    # is printed beside it: the model does not carry it
+    step, tau, _, common = fits.swap_ripple(wave["time"], wave["d"], ab[0], ba[0], 10e-9, 2e-6,
+                                            tau_min=1e-9, tau_max=10e-6)
+    return {"cfia_g": need(figures, "cfia_g", "cfia"), "cfia_ga": ca[1], "cfia_gb": cb[1],
+            "cfia_a2": mean[2], "cfia_a3": mean[3], "cfia_vos_v": need(figures, "cfia_vos_v", "cfia"),
+            "cfia_fu_hz": fu, "rip_step_v": step, "rip_tau_s": tau, "rip_sq_v": 0.0}, common
+
+
+def noise(workdir):
+    folder, figures = run("noise", read_file(os.path.join(ROOT, "benches/noise.sp")), workdir)
+    if need(figures, "noise_phase_b", "noise") != 1 or need(figures, "noise_phase_a", "noise") != 1:
+        raise BenchError("noise: a phase was not held")
+    kept = [f".{name}." for name in netlist.mos_on_nets(os.environ["SIGNOFF_NETLIST"], "cfia", ["x", "OC"])]
+    best = None
+    for phase in ("a", "b"):
+        columns = rawfile.read(os.path.join(folder, f"noise_{phase}.raw"))
+        freq, gain_sq = chopped_noise._referred(columns)
+        total = [i * i for i in columns["inoise_spectrum"]]
+        for device, flicker in chopped_noise.flicker_parts(columns).items():
+            if chopped_noise.is_chopped(device, [".xcfia."], kept):
+                flicker_in = [s * s / g for s, g in zip(flicker, gain_sq)]
+                moved = chopped_noise.residual(freq, flicker_in, FCHOP)
+                total = [t - s + moved for t, s in zip(total, flicker_in)]
+        rms = math.sqrt(chopped_noise.integrate(freq, total))
+        if best is None or rms > best[0]:
+            best = (rms, freq, total)
+    white, flicker = fits.noise_fit(best[1], best[2])
+    if white < 0:
+        raise BenchError(f"noise: the white fit is negative ({white:g} A^2/Hz)")
+    return {"in_white_a2hz": white, "in_flicker_a2": max(flicker, 0.0)}, best[0]
+
+
+def model(workdir, params):
+    path = os.path.join(workdir, "params.txt")
+    with open(path, "w") as handle:
+        handle.write(f"# model parameters at {os.environ.get('SIGNOFF_CORNER', '?')}, from measure/model_bench.py's block runs\n")
+        for name, value in params.items():
+            handle.write(f"{name} {value:.9g}\n")
+    results = {}
+    for tb in ("tb_clamp", "tb_sfdr"):
+        sources = [os.path.join(ROOT, "model/clamp_model.sv"), os.path.join(ROOT, f"model/{tb}.sv")]
+        for source in sources:
+            if not os.path.exists(source):
+                raise BenchError(f"model: {source} is missing")
+        binary = os.path.join(workdir, f"{tb}.vvp")
+        done = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"model: iverilog failed on {tb}: {done.stderr.strip()}")
+        args = ["vvp", "-n", binary, f"+params={path}"]
+        if tb == "tb_sfdr":
+            args.append(f"+out={os.path.join(workdir, 'sfdr.txt')}")
+        done = subprocess.run(args, capture_output=True, text=True, cwd=workdir)
+        with open(os.path.join(workdir, f"{tb}.log"), "w") as log:
+            log.write(done.stdout + done.stderr)
+        if done.returncode != 0 or "FATAL" in done.stdout or "fatal" in done.stderr.lower():
+            raise BenchError(f"model: {tb} failed; see {tb}.log")
+        results[tb] = {k: float(v) for k, v in FIGURE.findall(done.stdout)}
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "measure/spectrum.py"), os.path.join(workdir, "sfdr.txt")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"model: spectrum.py failed: {done.stderr.strip()}")
+    sfdr = {k: float(v) for k, v in FIGURE.findall(done.stdout)}
+    return need(results["tb_clamp"], "tz_mohm", "tb_clamp"), need(sfdr, "sfdr_db", "spectrum")
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+            if key not in os.environ:
+                raise BenchError(f"${key} is not set: run it through signoff")
+        _, hsrf = run("hsrf", read_file(os.path.join(ROOT, "benches/hsrf.sp")), workdir)
+        rf = need(hsrf, "rf_mohm", "hsrf") * 1e6
+        cf = cf_of_netlist(os.environ["SIGNOFF_NETLIST"])
+        params = {"rf_ohm": rf, "cf_farad": cf, "fchop_hz": FCHOP}
+        params.update(headstage(workdir, rf, cf))
+        amp, common = cfia(workdir)
+        params.update(amp)
+        nz, irn = noise(workdir)
+        params.update(nz)
+        tz_model, sfdr = model(workdir, params)
+        _, chan = run("channel", read_file(os.path.join(ROOT, "benches/clamp.sp")), workdir)
+        tz_chan = need(chan, "tz_mohm", "channel")
+    except (BenchError, fits.FitError, ValueError, OSError, KeyError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in params.items():
+        print(f"model_{name} = {value:.6g}")
+    print(f"model_rip_common_v = {common:.4g}")
+    print(f"model_irn_pa = {irn * 1e12:.5g}")
+    print(f"tz_model_mohm = {tz_model:.6g}")
+    print(f"tz_chan_mohm = {tz_chan:.6g}")
+    print(f"tz_err_pct = {100 * (tz_model - tz_chan) / tz_chan:.4g}")
+    print(f"sfdr_db = {sfdr:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
