@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := cfia
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff layout layout-png typical plots crossings clean synth netlist logic flow
+.PHONY: test pytest signoff layout layout-png typical plots crossings protocol clean synth netlist logic flow
 
 # The test command of the README (and of CI): measurement tests, then every configuration, whole.
 test: pytest signoff
@@ -74,7 +74,15 @@ logic:
 
 # The kit's stock OpenROAD flow on chop_ctrl (signoff's command bench "flow"), built under build/flow.
 flow:
-	sh flow/run.sh
+	bash flow/run.sh
+
+# The clamp-step protocol on the model cell (outside CI): model/tb_protocol.sv in Icarus at the model's nominal
+# parameters, ten 80 mV steps about 0.5 V; its table goes to build/model/protocol.txt and is recorded in
+# docs/model.md.
+protocol:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_protocol.vvp model/clamp_model.sv model/tb_protocol.sv
+	vvp -n build/model/tb_protocol.vvp +out=build/model/protocol.txt
 
 clean:
 	rm -rf build
