@@ -47,7 +47,12 @@ module chop_tb;
   real out, i_m;
   logic div_b = 1'b0;   // chopdrv's divider: 0 = phase A
 
+  // on the gate-level netlist (GATES defined) N_VALID is the synthesised one, the RTL's default 32
+`ifdef GATES
+  chop_ctrl dut (
+`else
   chop_ctrl #(.N_VALID(N_VALID)) dut (
+`endif
     .clk(clk), .rst_n(rst_n), .chop_en(chop_en), .test(test), .test_b(test_b),
     .drv_clk(drv_clk), .drv_rst_n(drv_rst_n), .drv_en(drv_en), .valid(valid));
 
@@ -246,8 +251,11 @@ module chop_tb;
   endtask
 
   // wait for n rising CLK_CHOP edges
+  // n CLK_CHOP rising edges, then 1 us: the pins never change in the time step of a clock edge, whose order
+  // against the flops' sampling a zero-delay simulation leaves open (the RTL and the netlist took it apart)
   task automatic edges(integer n);
     repeat (n) @(posedge clk);
+    #1000;
   endtask
 
   // running: wait for VALID's count and a little more
