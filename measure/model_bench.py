@@ -6,8 +6,8 @@ and params) and $SIGNOFF_NETLIST (the blocks named in the bench's cell list, the
 includes both; nothing is shared with another bench and nothing is cached:
   hsrf     benches/hsrf.sp's text: R_f at the corner, its temperature coefficient restored      -> rf_ohm
   hsloop   benches/model/hsloop.sp: hs_opamp open (A0) and in its loop with hs_rf, the 20 pF
-           electrode: the closed loop's pole pair, fitted after R_f / (1 + s R_f C_f) is divided
-           out, and the headstage offset                                                      -> hs_a0, hs_f0_hz, hs_q, hs_vos_v
+           electrode: the closed loop's pole pair, fitted to HS/I_M (R_f over the pair alone),
+           and the headstage offset                                                      -> hs_a0, hs_f0_hz, hs_q, hs_vos_v
   cfia     benches/model/cfia.sp: held-phase .dc sweeps (gains in A and B; a2, a3 of their mean,
            the chopped transfer), the closed loop's -3 dB, the chopped gain and residual offset,
            the swap's step and recovery                                                         -> cfia_*, rip_*
@@ -108,9 +108,12 @@ def headstage(workdir, rf, cf):
     folder, figures = run("hsloop", read_file(os.path.join(ROOT, "benches/model/hsloop.sp")), workdir)
     table = fits.read_table(os.path.join(folder, "hs_ac.txt"), ["frequency", "zr", "zi"])
     freq = table["frequency"]
-    # HS - V_clamp over the current drawn out of IN (outward positive) is +R_f at low frequency; divide out
-    # R_f/(1 + s R_f C_f)
-    response = [complex(r, i) / (rf / (1 + 2j * math.pi * f * rf * cf)) for f, r, i in zip(freq, table["zr"], table["zi"])]
+    # HS - V_clamp over the current drawn out of IN (outward positive): R_f A0/(1 + A0) over the closed loop's
+    # pole pair D(s) alone (the loop's zero at 1/(R_f C_f) cancels the feedback network's pole: the model's
+    # headstage section), so the pair is fitted to it as it is
+    response = [complex(r, i) for r, i in zip(table["zr"], table["zi"])]
+    if abs(response[0].real / rf - 1) > 0.01:
+        raise BenchError(f"hsloop: HS/I at {freq[0]:g} Hz is {response[0].real:g} Ohm, not R_f {rf:g} Ohm")
     f0, q = fits.pole_pair(freq, response)
     return {"hs_a0": need(figures, "hs_a0", "hsloop"), "hs_f0_hz": f0, "hs_q": q,
             "hs_vos_v": need(figures, "hs_vos_v", "hsloop")}
