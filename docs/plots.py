@@ -10,6 +10,8 @@ import glob
 import os
 import sys
 
+import numpy as np
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -141,8 +143,11 @@ def ripple():
 
 
 def model_spectrum():
-    values = spectrum.read(one("clamp.sim.model/spec/model/tt*/sfdr.txt"))
-    freq, level_db = spectrum.spectrum_db(values)
+    values = np.asarray(spectrum.read_record(one("clamp.sim.model/spec/model/tt*/sfdr.txt")))
+    # the record is coherent (whole sine cycles at the chopper rate): no window, as measure/spectrum.py
+    power = np.abs(np.fft.rfft(values)) ** 2
+    freq = np.arange(len(power)) * spectrum.RATE_HZ / len(values)
+    level_db = 10 * np.log10(np.maximum(power, 1e-300) / power[1:].max())
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot([f / 1e3 for f in freq], level_db)
     ax.set_xlim(0, 10)

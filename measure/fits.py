@@ -276,6 +276,9 @@ def noise_fit(freq, density, band=(1.0, 1e4), low=(1.0, 10.0)):
     def integral(lo, hi):
         if freq[0] > lo * (1 + 1e-9) or freq[-1] < hi * (1 - 1e-9):
             raise FitError(f"the density spans {freq[0]:g} to {freq[-1]:g} Hz, not {lo:g} to {hi:g} Hz")
+        # ngspice's frequencies end within rounding of the band's (1.0000000001 Hz): the window is the
+        # samples' where the two differ by less than that
+        lo, hi = max(lo, freq[0]), min(hi, freq[-1])
         return window_mean(freq, density, lo, hi) * (hi - lo)
 
     if any(b <= a for a, b in zip(freq, freq[1:])):

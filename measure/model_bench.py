@@ -17,7 +17,7 @@ includes both; nothing is shared with another bench and nothing is cached:
            model cell: tz_mohm, compared with only; no parameter comes from it
 Then it writes the parameter file (params.txt), runs model/tb_clamp.sv and model/tb_sfdr.sv in Icarus and
 prints, as 'name = number': sfdr_db (measure/spectrum.py on the model's record), tz_model_mohm, tz_chan_mohm,
-tz_err_pct = 100 (tz_model - tz_chan) / tz_chan, and every parameter (model_NAME). It exits non-zero, with a
+tz_err_pct = 100 |tz_model - tz_chan| / tz_chan (its sign in tz_err_signed_pct), and every parameter (model_NAME). It exits non-zero, with a
 message, when a simulation fails or a figure it needs is missing or garbled.
 C_f is the cell's: cap_mim_m3_1 of cells/hs_rf.spice, read from the netlist (its .ac pole would be R_f's
 segment capacitance too, which the pole pair of the loop carries).
@@ -241,7 +241,9 @@ def main():
     print(f"model_irn_pa = {irn * 1e12:.5g}")
     print(f"tz_model_mohm = {tz_model:.6g}")
     print(f"tz_chan_mohm = {tz_chan:.6g}")
-    print(f"tz_err_pct = {100 * (tz_model - tz_chan) / tz_chan:.4g}")
+    # the row judges the error's magnitude; its sign is printed beside it
+    print(f"tz_err_signed_pct = {100 * (tz_model - tz_chan) / tz_chan:.4g}")
+    print(f"tz_err_pct = {100 * abs(tz_model - tz_chan) / tz_chan:.4g}")
     print(f"sfdr_db = {sfdr:.4g}")
     return 0
 

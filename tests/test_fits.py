@@ -120,6 +120,13 @@ def test_noise_fit_recovers_white_and_flicker():
     assert got_k == pytest.approx(flicker, rel=0.02)
 
 
+def test_noise_fit_takes_a_band_whose_ends_are_rounded():
+    freq = [10 ** (k / 50) * (1 + 1e-10) for k in range(0, 251)]   # as ngspice's .noise writes them
+    got_w, got_k = fits.noise_fit(freq, [2e-27 + 1e-25 / f for f in freq])
+    assert got_w == pytest.approx(2e-27, rel=0.02)
+    assert got_k == pytest.approx(1e-25, rel=0.02)
+
+
 def test_noise_fit_fails_on_a_short_band_or_a_negative_density():
     freq = [10 ** (k / 50) for k in range(0, 151)]          # 1 Hz .. 1 kHz: short of 10 kHz
     with pytest.raises(fits.FitError):

@@ -20,10 +20,13 @@ instrumentation amplifier with a gain of 2 reads HS − V_clamp, so that
 | IN | analog in/out | the electrode (20 pF to the bath in the benches) |
 | VCLAMP | analog in | clamp voltage for the headstage, 0.42–0.58 V |
 | VCLAMP_S | analog in | the same clamp voltage, sensed by the CFIA; join it to VCLAMP at the source, not on chip, so that the input chopper's kickback goes into the source |
-| CLK_CHOP | digital in | 200 kHz chopper clock, any duty cycle (it is divided by two: chopping at 100 kHz) |
-| RST_N | digital in | low: phase A held, divider reset, the headstage tail's filter bypassed (FEN low) |
-| CHOP_EN | digital in | low: phase A held (choppers static) |
+| CLK_CHOP | digital in | 200 kHz chopper clock, any duty cycle (divided by two in chopdrv: chopping at 100 kHz); it runs whenever the channel is powered |
+| RST_N | digital in, asynchronous | low: chop_ctrl reset (phase A held, VALID low at once), the bias block's ready gate holds the headstage tail's filter bypassed (FEN low); hold it low for at least one CLK_CHOP period. Released, the first edge that chopdrv sees is the 4th rising CLK_CHOP edge after it (two edges of the synchroniser, one of the driver's enable) |
+| CHOP_EN | digital in, asynchronous | high: chop. Low: chopping stops after a whole chopper period, in phase A, within 6 CLK_CHOP edges; VALID falls at the 3rd edge |
+| TEST | digital in, asynchronous | high: a static test mode; chopping stops on the phase that TEST_B names and holds it (the held gain, 1.9876 at tt in phase A: cfia bench gain_held); VALID falls at the 3rd edge |
+| TEST_B | digital in | with TEST high: 0 holds phase A, 1 holds phase B. Set it before TEST rises and hold it until TEST has fallen |
 | OUT | analog out | the reading, drives 10 pF |
+| VALID | digital out | high once the channel has chopped for 32 whole chopper periods since RST_N rose or chopping was restarted: at the 67th rising CLK_CHOP edge after RST_N rises (330–335 µs at 200 kHz); low while RST_N is low, and from the 3rd CLK_CHOP edge after CHOP_EN falls or TEST rises. Drives 1 pF in the benches |
 | VMID | analog out | the reading's reference, VDD/2 buffered; read OUT against it |
 | VDD, VSS | supply | 1.62–1.98 V |
 

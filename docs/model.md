@@ -1,0 +1,112 @@
+# The real-number model
+
+`model/clamp_model.sv` is the channel as equations, in SystemVerilog with real numbers, for Icarus
+(`iverilog -g2012`). Its header states the equations and how each section is advanced over a fixed step;
+this page says where its parameters come from, what it is used for, what it leaves out, and what was run.
+
+## What it models
+
+- The headstage: HS/I_M = R_f A0/(1 + A0) over the closed loop's pole pair D(s) (hs_f0_hz, hs_q); the
+  electrode follows VCLAMP through (1 + s R_f C_f)/D(s) and stands off it by the loop's error over A0;
+  the headstage offset hs_vos_v.
+- The electrode's 20 pF to the bath and, with `CELL = 1`, the specification's model cell (R_pip 4 MΩ,
+  C_m 150 pF, R_m 15 MΩ).
+- The CFIA with outbuf as one loop: y = G x + a2 x² + a3 x³ + V_os over a single pole at f_u, with G the
+  chopped gain while the choppers run and the held phase's gain (cfia_ga, cfia_gb) when a phase is held
+  (the test modes, chopping stopped).
+- The ripple at OUT: a step at each swap, opposite at the two swaps, that decays with rip_tau_s, and the
+  chopped input offset as a square wave of ±rip_sq_v.
+- The input-referred noise current, white plus 1/f, S(f) = in_white_a2hz + in_flicker_a2/f, from a fixed
+  seed.
+
+The phase comes in as a pin (`phase_b`), from chop_ctrl and a stand-in for chopdrv's divider in the
+logic bench, or from a divider in the model's own benches.
+
+## Where the parameters come from
+
+signoff's command bench `model` (`measure/model_bench.py`) makes them at each corner from block runs with
+that corner's models, temperature, supply and V_clamp, with the CFIA extracted, and writes them to a
+parameter file that the model reads (`+params=FILE`):
+
+| parameters | deck | how |
+|---|---|---|
+| rf_ohm | benches/hsrf.sp | R_f at the corner, the kit's temperature coefficient restored |
+| cf_farad | the netlist | hs_rf's cap_mim_m3_1, W × L × 2 fF/µm² |
+| hs_a0, hs_f0_hz, hs_q, hs_vos_v | benches/model/hsloop.sp | A0 of hs_opamp open; the pole pair fitted to HS/I_M of the loop with the 20 pF electrode (measure/fits.py, pole_pair); the operating point's IN − V_clamp |
+| cfia_ga, cfia_gb, cfia_a2, cfia_a3 | benches/model/cfia.sp | .dc sweeps of x over ±0.3 V with phase A and phase B held; a cubic fitted to each, a2 and a3 of their mean |
+| cfia_fu_hz | benches/model/cfia.sp | the closed loop's −3 dB in phase A |
+| cfia_g, cfia_vos_v | benches/model/cfia.sp | choppers running: the gain from x = ±0.15 V over whole periods, the residual offset at x = 0 |
+| rip_step_v, rip_tau_s | benches/model/cfia.sp | the part of OUT − VMID that turns sign between the swaps A→B and B→A, fitted as a decaying step after the dead time (measure/fits.py, swap_ripple) |
+| rip_sq_v | – | 0: these runs have no mismatch; the mismatch ripple is the offset bench's ripple_mv (reported) |
+| in_white_a2hz, in_flicker_a2 | benches/noise.sp | the held-phase spectra with the chopped blocks' 1/f moved to the chopper frequency (measure/chopped_noise.py's functions), the worse phase, fitted as white + 1/f over 1 Hz–10 kHz |
+
+The whole channel on transistors at the same corner (benches/clamp.sp's text) gives the transimpedance
+that the model's is compared with; no parameter comes from it.
+
+## Benches
+
+| bench | what it prints | where it runs |
+|---|---|---|
+| model/tb_clamp.sv | tz_mohm: the clamp bench's case on the model (the model cell, V_clamp 0.42 then 0.58 V, read over whole periods) | model bench: tz_err_pct, row model_agreement |
+| model/tb_sfdr.sv | the reading for an 18 nA, 1 kHz sine, one value a chopper period over 0.1 s; measure/spectrum.py gives sfdr_db | model bench: row sfdr |
+| model/tb_protocol.sv | the clamp-step protocol: ten 80 mV steps on the model cell, R_pip, R_m and C_m read back | `make protocol` (outside CI), recorded below |
+| tb/chop_tb.sv | the logic bench around the model (failures) | `tb/run_logic.sh`, row logic_bench |
+
+## Figures
+
+FIGURES
+
+## The clamp-step protocol (`make protocol`)
+
+On the model at its nominal parameters (the defaults in model/clamp_model.sv, from the CI run of commit
+614dcb6; the headstage's pole pair there is an estimate, not a fit), noise and ripple on, choppers running,
+run here on 22 December 2026 (49.8 s in Icarus). Ten steps of 80 mV about 0.5 V, each a 400 µs ramp
+(the model has no rails, and a step edge would ask the headstage for 4 V at HS: the design review, DR-13)
+and a hold to 6 ms; the reading is OUT − VMID over each chopper period through the nominal 25 MΩ.
+
+| step | V_clamp (V) | peak (nA) | settled (nA) | τ (µs) | R_pip (MΩ) | R_m (MΩ) | C_m (pF) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.50 → 0.58 | 18.563 | 4.2118 | 473.2 | 3.9982 | 14.9920 | 149.922 |
+| 2 | 0.58 → 0.50 | −18.569 | 0.0001 | 474.1 | 4.0035 | 14.9914 | 150.052 |
+| 3 | 0.50 → 0.42 | −18.563 | −4.2108 | 473.7 | 4.0000 | 14.9984 | 150.016 |
+| 4 | 0.42 → 0.50 | 18.557 | 0.0004 | 473.5 | 3.9982 | 14.9989 | 149.994 |
+| 5 | 0.50 → 0.58 | 18.568 | 4.2101 | 473.7 | 3.9992 | 15.0047 | 150.015 |
+| 6 | 0.58 → 0.50 | −18.569 | −0.0014 | 472.7 | 3.9925 | 15.0034 | 149.916 |
+| 7 | 0.50 → 0.42 | −18.555 | −4.2108 | 474.1 | 4.0038 | 15.0011 | 150.003 |
+| 8 | 0.42 → 0.50 | 18.563 | −0.0003 | 473.2 | 3.9939 | 15.0060 | 150.008 |
+| 9 | 0.50 → 0.58 | 18.560 | 4.2106 | 473.6 | 3.9977 | 15.0007 | 150.043 |
+| 10 | 0.58 → 0.50 | −18.554 | 0.0007 | 474.2 | 4.0028 | 14.9998 | 150.071 |
+
+Mean R_m 14.9996 MΩ (−0.002 %, spread 0.0046 MΩ), C_m 150.004 pF (+0.003 %, spread 0.048 pF), R_pip
+3.9990 MΩ, against the cell's 15 MΩ, 150 pF and 4 MΩ: the reading chain takes the cell's values back
+through the model's own noise and ripple.
+
+## What it leaves out
+
+- Rails and saturation: the model is linear past the channel's swing. The clamp step of the step bench
+  (160 mV in one edge) saturates the headstage on transistors; the model would not, so its protocol ramps.
+- The part of the swap's ripple that both swaps share. The cfia deck at tt shows, after each swap, a
+  spike in the dead time and a dip of about 1.8 mV that recovers within about 40 ns, the same at A→B and
+  B→A; only the odd part (the model's rip_step_v, about 60 µV with τ about 180 ns at tt) changes sign.
+  The model carries the odd part and the mismatch square wave; the common dip averages out of a reading
+  over whole periods but is in OUT's peak to peak. The model bench prints its size as
+  model_rip_common_v beside the parameters.
+- Mismatch: the model's parameters are those of the no-mismatch runs; rip_sq_v and the offsets of a die
+  are set from the parameter file where they are wanted.
+- The tail filter's memory and the bias block's ready timer (power-up): the model starts from its
+  operating point.
+- chopdrv's dead time and overlap: the phase is a logic level.
+
+## Design notes of the model
+
+- The headstage's transimpedance was first written R_f/(1 + s R_f C_f)/D(s). It counts C_f's pole twice,
+  since D(s) is the closed loop's and the loop's zero at 1/(R_f C_f) cancels the feedback network's pole:
+  the model's bandwidth came out near 26 kHz against 44.8 kHz on transistors (ac bench, tt). Fix: HS/I_M =
+  R_f A0/(1 + A0)/D(s), with the electrode's voltage through (1 + s R_f C_f)/D(s); the model bench fits
+  the pair to HS/I_M as it is.
+- The ripple's step was first fitted to OUT − VMID after one swap as it is: the dead time's spike and
+  the dip that both swaps share (above) set the fit, not the step that the model carries. Fix: the odd part of the two swaps
+  alone is fitted, from 10 ns after the swap over 2 µs (swap_ripple), and the common part is printed.
+- The noise fit first failed at every corner: ngspice writes the .noise frequencies rounded (1.0000000001
+  Hz), and the fit's window, exactly 1 Hz, lay outside them. Fix: the window is the samples' where the two
+  differ by rounding only (a test covers it).
