@@ -1019,3 +1019,39 @@ p-diffusion within 15 um of an n-tap (LU.3) and want a metal-tied tap in every n
 - Dummies need nothing in the schematic; the input devices keep bulk = source.
 - The ports are HS CS OUT VMID OC PA PAB PB PBB QA QAB QB QBB IB CGNX CGNO CBP CGPX CGPO VDD VSS, each
   labelled on metal in the top cell; x, dta, fa and fb are labelled too, for the benches that probe them.
+
+## The chopper control logic: chop_ctrl
+
+chop_ctrl (rtl/chop_ctrl.sv) sits between the pins and chopdrv: a two-stage synchroniser on RST_N's
+release, CHOP_EN and TEST (TEST_B one stage, since it is set before TEST and held past it), a clock gate
+(the kit's integrated sky130_fd_sc_hd__dlclkp_1 after synthesis) that passes CLK_CHOP to chopdrv only in
+whole pulses, a copy of chopdrv's divider to know the phase, chopdrv's EN one edge ahead of the first
+passed edge, and VALID's count of 2 × 32 passed edges. Synthesised by Yosys to 46 hd cells (16 flops),
+written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors with the rest.
+
+1. **Chopping starts later than it did with chopdrv on the pins.** The first edge that chopdrv sees is the
+   4th rising CLK_CHOP edge after RST_N rises (two of the synchroniser, one of EN's lead), about 12 us
+   into a bench that releases RST_N at 1 us, against 2.5 us before. The benches read from 22 us on,
+   which is still whole chopper periods after it; none was moved.
+2. **Benches that hold a phase with no clock.** The noise, ac, stab and stepmem benches hold chopdrv in one
+   phase at an operating point. Before chop_ctrl they drove chopdrv's RST_N and EN; with chop_ctrl in the
+   way its registers have no defined state at an operating point. Fix: each such bench pulls
+   chop_ctrl's outputs (DRST_N, DEN) through 10 ohm to the level the bench needs, which overrides the
+   cells' drivers, and the noise bench prints which phase chopdrv held (noise_phase_a, noise_phase_b).
+3. **The channel's transients are about 1.5 times slower a chopper period.** The clamp bench at tt took
+   266 s against 183 s (CI time); the hd cells switch at every CLK_CHOP edge. The option `bypass=1`
+   gave no gain and a wrong transimpedance, and is not used.
+4. **The self-checking bench passed on the RTL and failed once on the netlist.** chop_tb changed its
+   asynchronous inputs in the same time step as a CLK_CHOP edge (right after `@(posedge clk)`); which of
+   the two a zero-delay simulation takes first is left open, and the RTL and the gate-level netlist took
+   it apart (VALID high 3 edges into a stop, on the netlist only). That is the bench's race, not the
+   logic's: a real input that changes at an edge is a metastability question, which the synchroniser
+   answers. Fix: the bench's inputs change 1 us after an edge; the checks count edges as before. Both
+   netlist and RTL then give no failure (tb/run_logic.sh).
+5. **The flow's figures were first read from its final report.** It gives the worst slack over both corners
+   without the corner, and rounds it to six figures; the first run's cross-check against the project's
+   own STA (flow/sta.tcl, each corner on the routed database) failed on that rounding at 1 ps. Fix: the
+   cross-check allows 1e-5 relative or 0.001 ns; the figures are the project's STA's, per corner.
+
+The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
+"The real-number model", section "Design notes of the model".
