@@ -10,7 +10,8 @@ figure. Used by measure/model_bench.py.
   window_mean    the mean of a sampled waveform over a window (a whole chopper period)
   crossings      the times where a waveform crosses a level, rising or falling
   exp_fit        y = y_end + step * exp(-(t - t0)/tau): the ripple's step and recovery
-  swap_ripple    the part of OUT - VMID that changes sign between the swaps A -> B and B -> A
+  swap_ripple    OUT - VMID after the swaps: the part that changes sign between A -> B and B -> A, and
+                 the part that both share
   noise_fit      white + 1/f, S(f) = W + K/f, from a density over the band
 """
 import cmath
@@ -242,13 +243,10 @@ def _resample(t, y, times):
     return out
 
 
-def swap_ripple(t, y, swap_ab, swap_ba, skip, length, points=200, tau_min=None, tau_max=None):
-    """The ripple that the model carries (a step at each swap A -> B, the opposite at B -> A, recovering):
-    d(u) = (y(swap_ab + u) - y(swap_ba + u)) / 2 for u in [skip, length], fitted as
-    d = d_end + step * exp(-u/tau), so `step` is the jump at the swap (u = 0), extrapolated from after the
-    dead time (skip). Returns (step, tau, d_end, common), where common is the largest size of the part that
-    both swaps share, (y(swap_ab + u) + y(swap_ba + u))/2 less its mean, over the same window: the model
-    does not carry it, and the caller prints it beside the step."""
+def swap_parts(t, y, swap_ab, swap_ba, skip, length, points=200):
+    """(u, odd, even) from u = skip (after the dead time) to u = length, on `points` equal steps:
+      odd(u)  = (y(swap_ab + u) - y(swap_ba + u)) / 2: a step at A -> B, the opposite at B -> A;
+      even(u) = (y(swap_ab + u) + y(swap_ba + u)) / 2: the part that both swaps share."""
     if not 0 <= skip < length:
         raise FitError("the ripple window is empty")
     grid = [skip + (length - skip) * k / (points - 1) for k in range(points)]
@@ -256,9 +254,18 @@ def swap_ripple(t, y, swap_ab, swap_ba, skip, length, points=200, tau_min=None, 
     after_ba = _resample(t, y, [swap_ba + u for u in grid])
     odd = [(a - b) / 2 for a, b in zip(after_ab, after_ba)]
     even = [(a + b) / 2 for a, b in zip(after_ab, after_ba)]
-    mean_even = sum(even) / len(even)
-    end, step, tau = exp_fit(grid, odd, 0.0, tau_min or (length - skip) / 200, tau_max or 20 * length)
-    return step, tau, end, max(abs(v - mean_even) for v in even)
+    return grid, odd, even
+
+
+def swap_ripple(t, y, swap_ab, swap_ba, skip, length, points=200, tau_min=None, tau_max=None):
+    """The ripple that the model carries after a swap: swap_parts' odd part fitted as
+    d_end + step * exp(-u/tau) and its even part as e_end + dip * exp(-u/dip_tau), step and dip extrapolated
+    to the swap (u = 0). Returns (step, tau, dip, dip_tau); fails where either part has no decay to fit."""
+    grid, odd, even = swap_parts(t, y, swap_ab, swap_ba, skip, length, points)
+    low, high = tau_min or (length - skip) / 200, tau_max or 20 * length
+    _, step, tau = exp_fit(grid, odd, 0.0, low, high)
+    _, dip, dip_tau = exp_fit(grid, even, 0.0, low, high)
+    return step, tau, dip, dip_tau
 
 
 def noise_fit(freq, density, band=(1.0, 1e4), low=(1.0, 10.0)):

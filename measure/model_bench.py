@@ -10,7 +10,7 @@ includes both; nothing is shared with another bench and nothing is cached:
            and the headstage offset                                                      -> hs_a0, hs_f0_hz, hs_q, hs_vos_v
   cfia     benches/model/cfia.sp: held-phase .dc sweeps (gains in A and B; a2, a3 of their mean,
            the chopped transfer), the closed loop's -3 dB, the chopped gain and residual offset,
-           the swap's step and recovery                                                         -> cfia_*, rip_*
+           the swap's step and dip, each with its recovery                                 -> cfia_*, rip_*
   noise    benches/noise.sp's text: the held-phase spectra, the chopped blocks' 1/f moved to the
            chopper frequency by measure/chopped_noise.py's functions, fitted as white + 1/f       -> in_white_a2hz, in_flicker_a2
   channel  benches/clamp.sp's text: the whole channel on transistors, two clamp levels with the
@@ -147,14 +147,23 @@ def cfia(workdir):
     ba = [t for t in fits.crossings(wave["time"], wave["pav"], half, rising=True) if t > 20e-6]
     if not ab or not ba:
         raise BenchError("cfia: no swap of the phases after 20 us")
-    # the swap's odd part (the model's step, opposite at the two swaps) after the dead time's spike (10 ns),
-    # over 2 us; the part common to both swaps (a dip of about 2 mV that recovers within about 40 ns at tt)
-    # is printed beside it: the model does not carry it
-    step, tau, _, common = fits.swap_ripple(wave["time"], wave["d"], ab[0], ba[0], 10e-9, 2e-6,
-                                            tau_min=1e-9, tau_max=10e-6)
+    # after the dead time's spike (10 ns), over 2 us: the swap's odd part (the model's step, opposite at the
+    # two swaps) and the part common to both (a dip of a few mV recovering within tens of ns)
+    grid, odd, even = fits.swap_parts(wave["time"], wave["d"], ab[0], ba[0], 10e-9, 2e-6, points=1000)
+    _, dip, dip_tau = fits.exp_fit(grid, even, 0.0, 1e-9, 10e-6)
+    odd_max = max(abs(v) for v in odd)
+    try:
+        _, step, tau = fits.exp_fit(grid, odd, 0.0, 1e-9, 10e-6)
+        fitted = 1
+    except fits.FitError:
+        # no decay to fit: the odd part is within the waveform's resolution of nothing (at slow_cold, under
+        # 50 uV with no trend); the model takes no step there, and the size it stays under is printed
+        step, tau, fitted = 0.0, 1e-9, 0
+    extra = {"rip_step_fitted": fitted, "rip_odd_max_v": odd_max}
     return {"cfia_g": need(figures, "cfia_g", "cfia"), "cfia_ga": ca[1], "cfia_gb": cb[1],
             "cfia_a2": mean[2], "cfia_a3": mean[3], "cfia_vos_v": need(figures, "cfia_vos_v", "cfia"),
-            "cfia_fu_hz": fu, "rip_step_v": step, "rip_tau_s": tau, "rip_sq_v": 0.0}, common
+            "cfia_fu_hz": fu, "rip_step_v": step, "rip_tau_s": tau, "rip_dip_v": dip, "rip_dip_tau_s": dip_tau,
+            "rip_sq_v": 0.0}, extra
 
 
 def noise(workdir):
@@ -225,7 +234,7 @@ def main():
         cf = cf_of_netlist(os.environ["SIGNOFF_NETLIST"])
         params = {"rf_ohm": rf, "cf_farad": cf, "fchop_hz": FCHOP}
         params.update(headstage(workdir, rf, cf))
-        amp, common = cfia(workdir)
+        amp, extra = cfia(workdir)
         params.update(amp)
         nz, irn = noise(workdir)
         params.update(nz)
@@ -237,7 +246,8 @@ def main():
         return 1
     for name, value in params.items():
         print(f"model_{name} = {value:.6g}")
-    print(f"model_rip_common_v = {common:.4g}")
+    for name, value in extra.items():
+        print(f"model_{name} = {value:.4g}")
     print(f"model_irn_pa = {irn * 1e12:.5g}")
     print(f"tz_model_mohm = {tz_model:.6g}")
     print(f"tz_chan_mohm = {tz_chan:.6g}")

@@ -24,11 +24,15 @@
 //   CFIA (cfia + outbuf, one loop):
 //     x = HS - VCLAMP_S                    (VCLAMP_S = VCLAMP: the bench joins them at its source)
 //     y = G x + a2 x^2 + a3 x^3 + V_os,    o = y / (1 + s/(2 pi f_u))
-//     OUT - VMID = o + r(t) + q(t)
+//     OUT - VMID = o + r(t) + d(t) + q(t)
 //   G = cfia_g while the choppers run. Held in one phase (no swap for longer than one chopper period: the test
-//   modes, or chopping stopped) G is that phase's gain (cfia_ga in A, cfia_gb in B) and r = q = 0.
+//   modes, or chopping stopped) G is that phase's gain (cfia_ga in A, cfia_gb in B) and r = d = q = 0.
 //   r(t): at each swap A->B, r steps by rip_step_v (by -rip_step_v at B->A) and decays, dr/dt = -r/rip_tau_s:
 //   CH2's PMOS channel charge onto OUT (the design notes, instrumentation amplifier, entry 25).
+//   d(t): at every swap, either way, d steps by rip_dip_v and decays, dd/dt = -d/rip_dip_tau_s: the part of
+//   the swap's transient that both swaps share (at tt a dip of 3.9 mV at the swap, extrapolated from after
+//   the dead time, recovering with 13.5 ns). The dead time's own spike (about +16 mV for about 4 ns at tt)
+//   is not carried: it and the dip move a reading over whole periods by a few uV at OUT (under 0.2 pA).
 //   q(t): the chopped input offset as a square wave at f_chop, +rip_sq_v in phase A, -rip_sq_v in phase B.
 //
 // Discretisation: a fixed step DT_S. Every input is sampled at the start of a step and held over it (zero-
@@ -93,23 +97,24 @@ module clamp_model #(
   // Figures from the CI run of commit 614dcb6 (extracted CFIA, every other block on its schematic) unless a
   // line says otherwise; a corner's values come from its block benches through +params.
   real rf_ohm        = 12.5e6;    // R_f: hsrf bench rf_mohm 12.50 at tt
-  real cf_farad      = 0.4e-12;   // C_f: hs_rf's 14 x 14 um MIM (its cell's comment)
-  real hs_a0         = 3.758e5;   // hs bench a0_db 111.5 at tt
-  real hs_f0_hz      = 46.85e3;   // the loop's poles, an estimate, not measured: w0^2 = w_t/(R_f C_in), 1/(Q w0) =
-  real hs_q          = 0.676;     //   R_f C_f + 1/w_t with GBW 6.62 MHz (hs bench, tt) and C_in 38.4 pF (electrode
-                                  //   20, the input pair's C_gg about 18, C_f 0.4)
+  real cf_farad      = 0.392e-12; // C_f: hs_rf's MIM, read from the netlist by the model bench
+  real hs_a0         = 3.5631e5;  // model bench at tt (hsloop deck: hs_opamp open)
+  real hs_f0_hz      = 67.26e3;   // the closed headstage loop's pole pair, fitted to HS/I_M with the 20 pF
+  real hs_q          = 0.5322;    //   electrode: model bench at tt
   real hs_vos_v      = 0.0;       // none at nominal (3 sigma -0.79 .. 0.86 mV over 30 mismatch samples)
   real cfia_g        = 2.0000;    // cfia bench gain_chop at tt
   real cfia_ga       = 1.9876;    // cfia bench gain_held at tt (phase A held)
   real cfia_gb       = 1.9876;    // phase B held: not measured by the CI run; taken equal to phase A's
-  real cfia_a2       = 0.0;       // V/V^2
-  real cfia_a3       = 0.0;       // V/V^3
+  real cfia_a2       = -1.2197e-3; // V/V^2, model bench at tt (the mean of the held phases' cubic fits)
+  real cfia_a3       = -7.5655e-4; // V/V^3, the same
   real cfia_vos_v    = -5.8e-6;   // 2 x the cfia bench's res_uv, -2.9 uV at tt (input-referred)
-  real cfia_fu_hz    = 149e3;     // cfia bench fu_khz 149 at tt: unity loop gain with 88 deg of margin, the
-                                  //   closed loop's -3 dB point to within a few %
+  real cfia_fu_hz    = 153.49e3;  // the closed loop's -3 dB in phase A, model bench at tt
   real fchop_hz      = 100e3;     // CLK_CHOP 200 kHz divided by two
-  real rip_step_v    = 9.5e-3;    // OUT's step at A->B at tt, no mismatch (the design notes, entry 25)
-  real rip_tau_s     = 4.1e-9;    // the step lasts CH2's dead time (4.1 ns at tt): this exponential's area
+  real rip_step_v    = 58.79e-6;  // OUT's step at A->B at tt, no mismatch, and its recovery: the swaps' odd part,
+  real rip_tau_s     = 182.2e-9;  //   model bench at tt (as rip_dip_v)
+  real rip_dip_v     = -3.897e-3; // the swaps' common dip at tt, extrapolated to the swap, and its recovery:
+  real rip_dip_tau_s = 13.46e-9;  //   model bench (measure/model_bench.py) at tt, extracted CFIA, 22 Dec 2026,
+                                  //   from its cfia deck's first waveform (steps of at most 20 ns; now 2 ns)
   real rip_sq_v      = 11.5e-3;   // half the mean peak-to-peak ripple of the 30 offset samples at tt (22.9 mV),
                                   //   all taken as the square wave: an upper estimate for a typical die
   real in_white_a2hz = 1.4908e-27;// the noise row at tt, 3.861 pA over 1 Hz-10 kHz (chopped estimate), as white
@@ -127,6 +132,7 @@ module clamp_model #(
   real a_m, w_in, w_bath;         // the membrane node: v_m -> w_in V_IN + w_bath V_bath + a_m (v_m - ...)
   real a_u, c_u;                  // the CFIA's pole: step factor, and tau_u (1 - a_u) for the integral
   real a_r, c_r;                  // the swap step's decay, and rip_tau_s (1 - a_r)
+  real a_d, c_d;                  // the common dip's decay, and rip_dip_tau_s (1 - a_d)
   integer noise_every;            // h in steps
   real sig_w, sig_fl;             // white part's standard deviation; a 1/f section's
   real a_fl [0:N_FLICKER-1];      // 1/f section k: step factor over its refresh interval,
@@ -141,6 +147,7 @@ module clamp_model #(
   real ye, dye;          // D(s) driven by R_f A0/(1+A0) I_M: e = ye
   real o;                // CFIA output, before the ripple
   real r;                // what is left of the swap steps
+  real dp;               // what is left of the common dips
   real n_fl [0:N_FLICKER-1];
   real fl_sum;           // the 1/f sections' sum
   real i_n;              // the noise current, A
@@ -186,7 +193,7 @@ module clamp_model #(
     return i == n;
   endfunction
 
-  bit [18:0] given = '0;  // names already set by the file, numbered as in set_param
+  bit [20:0] given = '0;  // names already set by the file, numbered as in set_param
 
   task automatic set_param(string name, real value, string where);
     int k;
@@ -210,6 +217,8 @@ module clamp_model #(
     else if (name == "rip_sq_v")            begin k = 16; rip_sq_v = value; end
     else if (name == "in_white_a2hz")       begin k = 17; in_white_a2hz = value; end
     else if (name == "in_flicker_a2")       begin k = 18; in_flicker_a2 = value; end
+    else if (name == "rip_dip_v")           begin k = 19; rip_dip_v = value; end
+    else if (name == "rip_dip_tau_s")       begin k = 20; rip_dip_tau_s = value; end
     else $fatal(1, "clamp_model: %s: unknown parameter '%s'", where, name);
     if (given[k]) $fatal(1, "clamp_model: %s: %s is given twice", where, name);
     given[k] = 1'b1;
@@ -264,6 +273,7 @@ module clamp_model #(
     if (!(cfia_fu_hz > 0))       $fatal(1, "clamp_model: cfia_fu_hz must be positive (%g)", cfia_fu_hz);
     if (!(fchop_hz > 0))         $fatal(1, "clamp_model: fchop_hz must be positive (%g)", fchop_hz);
     if (!(rip_tau_s > 0))        $fatal(1, "clamp_model: rip_tau_s must be positive (%g)", rip_tau_s);
+    if (!(rip_dip_tau_s > 0))    $fatal(1, "clamp_model: rip_dip_tau_s must be positive (%g)", rip_dip_tau_s);
     if (!(in_white_a2hz >= 0))   $fatal(1, "clamp_model: in_white_a2hz must not be negative (%g)", in_white_a2hz);
     if (!(in_flicker_a2 >= 0))   $fatal(1, "clamp_model: in_flicker_a2 must not be negative (%g)", in_flicker_a2);
     if (!(DT_S > 0))             $fatal(1, "clamp_model: DT_S must be positive (%g)", DT_S);
@@ -315,6 +325,8 @@ module clamp_model #(
     c_u = tau_u * (1.0 - a_u);
     a_r = $exp(-dt / rip_tau_s);
     c_r = rip_tau_s * (1.0 - a_r);
+    a_d = $exp(-dt / rip_dip_tau_s);
+    c_d = rip_dip_tau_s * (1.0 - a_d);
     noise_every = $rtoi(NOISE_DT_S / dt + 0.5);
     h = noise_every * dt;
     sig_w = $sqrt(in_white_a2hz / (2.0 * h));
@@ -363,6 +375,7 @@ module clamp_model #(
     g = running ? cfia_g : (ph_prev ? cfia_gb : cfia_ga);
     o = cfia_vos_v + hs_v * (g + hs_v * (cfia_a2 + hs_v * cfia_a3));
     r = 0.0;
+    dp = 0.0;
     u_prev = u;
   endtask
 
@@ -400,6 +413,7 @@ module clamp_model #(
       ph = (phase_b === 1'b1);
       if (ph != ph_prev) begin
         r = r + (ph ? rip_step_v : -rip_step_v);
+        dp = dp + rip_dip_v;
         since_swap = 0;
       end else if (since_swap <= n_chop) since_swap = since_swap + 1;
       ph_prev = ph;
@@ -421,10 +435,11 @@ module clamp_model #(
         g = ph ? cfia_gb : cfia_ga;
         sq = 0.0;
         r = 0.0;
+        dp = 0.0;
       end
       y = cfia_vos_v + hs_v * (g + hs_v * (cfia_a2 + hs_v * cfia_a3));
-      out = o + r + sq;
-      out_int = out_int + (y + sq) * dt + (o - y) * c_u + r * c_r;
+      out = o + r + dp + sq;
+      out_int = out_int + (y + sq) * dt + (o - y) * c_u + r * c_r + dp * c_d;
       // every section over the step
       if (CELL != 0) v_m = w_in * v_in + w_bath * V_BATH + a_m * (v_m - w_in * v_in - w_bath * V_BATH);
       dev = yv - u;
@@ -436,6 +451,7 @@ module clamp_model #(
       dye = p10 * dev + p11 * dye;
       o = y + a_u * (o - y);
       r = a_r * r;
+      dp = a_d * dp;
       if (noise_on) begin
         tick = tick + 1;
         if (tick == noise_every) begin

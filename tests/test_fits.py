@@ -103,13 +103,15 @@ def test_swap_ripple_splits_odd_step_from_common_dip():
         return out
 
     y = [wave(v) for v in t]
-    got_step, got_tau, _, common = fits.swap_ripple(t, y, 10e-6, 15e-6, 10e-9, 2e-6, tau_min=1e-9, tau_max=10e-6)
-    assert got_step == pytest.approx(step, rel=0.02)
-    assert got_tau == pytest.approx(tau_r, rel=0.02)
-    assert common == pytest.approx(abs(dip) * math.exp(-10e-9 / tau_d), rel=0.05)
-    # the swaps given the other way round turn the step's sign
-    back, _, _, _ = fits.swap_ripple(t, y, 15e-6, 10e-6, 10e-9, 2e-6, tau_min=1e-9, tau_max=10e-6)
-    assert back == pytest.approx(-step, rel=0.05)
+    got = fits.swap_ripple(t, y, 10e-6, 15e-6, 10e-9, 2e-6, tau_min=1e-9, tau_max=10e-6)
+    assert got[0] == pytest.approx(step, rel=0.02)
+    assert got[1] == pytest.approx(tau_r, rel=0.02)
+    assert got[2] == pytest.approx(dip, rel=0.02)
+    assert got[3] == pytest.approx(tau_d, rel=0.02)
+    # the swaps given the other way round turn the step's sign, not the dip's
+    back = fits.swap_ripple(t, y, 15e-6, 10e-6, 10e-9, 2e-6, tau_min=1e-9, tau_max=10e-6)
+    assert back[0] == pytest.approx(-step, rel=0.05)
+    assert back[2] == pytest.approx(dip, rel=0.02)
 
 
 def test_noise_fit_recovers_white_and_flicker():

@@ -142,17 +142,22 @@ def clamp(build):
 
 
 # tb_clamp's known answer. The readings are whole-period averages of the model's exact sections: the
-# ripple's swap steps and square wave sum to zero over whole periods, the noise is off, and after two
-# periods of chopping the CFIA's pole (tau 1.07 us) has settled to exp(-18). What is left is the
-# headstage's finite gain: tz = cfia_g R_f A0/(1+A0) = 24.99993 MOhm at the nominal A0 = 3.758e5, and
-# dim = 0.16 V / (19 MOhm + R_f/(1+A0)). Floating-point sums over 4000 steps stay under 1e-9 of either,
-# so 1e-6 MOhm and 1e-6 nA are the tolerances: far inside a factor of 2, a sign or a 1 % error.
+# ripple's swap steps and square wave sum to zero over whole periods, its common dip is the same at both
+# levels, the noise is off, and after two
+# periods of chopping the CFIA's pole (tau 1.04 us) has settled to exp(-19). What is left is the
+# headstage's finite gain and the CFIA's cubic: at the two levels x = +-k_e I with I = 0.08 V / (19 MOhm +
+# R_f/(1+A0)) and k_e = R_f A0/(1+A0), tz = k_e (cfia_g + a3 x^2) (a2 drops out of the symmetric pair), at the
+# nominal A0 = 3.5631e5 and a3 = -7.5655e-4: 24.9999 MOhm, and dim = 0.16 V / (19 MOhm + R_f/(1+A0)).
+# Floating-point sums over 4000 steps stay under 1e-9 of either, so 1e-6 MOhm and 1e-6 nA are the
+# tolerances: far inside a factor of 2, a sign or a 1 % error (the cubic term alone is 2.6e-5 MOhm).
 def test_tb_clamp_gives_25_mohm_at_nominal(build):
     result = run(clamp(build))
     assert result.returncode == 0, result.stderr
-    a0 = 3.758e5
-    assert figure(result.stdout, "tz_mohm") == pytest.approx(2.0 * 12.5 * a0 / (1 + a0), abs=1e-6)
-    assert figure(result.stdout, "dim_na") == pytest.approx(0.16 / (19e6 + 12.5e6 / (1 + a0)) * 1e9, abs=1e-6)
+    a0, a3, rf = 3.5631e5, -7.5655e-4, 12.5e6
+    k_e = rf * a0 / (1 + a0)
+    x = k_e * 0.08 / (19e6 + rf / (1 + a0))
+    assert figure(result.stdout, "tz_mohm") == pytest.approx(k_e * (2.0 + a3 * x * x) / 1e6, abs=1e-6)
+    assert figure(result.stdout, "dim_na") == pytest.approx(0.16 / (19e6 + rf / (1 + a0)) * 1e9, abs=1e-6)
 
 
 def test_tb_clamp_takes_every_name_of_a_parameter_file(build):

@@ -81,7 +81,8 @@ set epv = "$&ep"
 let gc = ($dpv - $dmv) / ($epv - $emv)
 echo "cfia_g = $&gc"
 alter vx dc = 0
-tran 5n 50u 0 20n
+* the waveform for the swap's step and dip (tens of uV and a few ns): steps of at most 2 ns
+tran 1n 50u 0 2n
 let d = v(ob) - v(vmid)
 meas tran d0 avg d from=20u to=50u
 echo "cfia_vos_v = $&d0"

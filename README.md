@@ -23,7 +23,8 @@ through a resistor ratio. Every block is hand-written transistor-level SPICE on 
  VCLAMP ────┤                                │       ▲    Gm2 ─┴► Σ ─► CH3/CH4 ─► OC ─► outbuf ─► OUT (10 pF)
             └────────────────────────────────┘       │      ▲   (between cascode pairs)  (Miller)
  VCLAMP_S ───────────────────────────────────────────┘      └── VMID ◄── vmid (VDD/2, buffered)
- CLK_CHOP (200 kHz), RST_N, CHOP_EN ─► chopdrv (÷2: chopping at 100 kHz) ─► PA PAB PB PBB (break-before-make)
+ CLK_CHOP (200 kHz), RST_N, CHOP_EN, TEST, TEST_B ─► chop_ctrl (synchronisers, clock gate, VALID) ─► VALID
+                                  └─► chopdrv (÷2: chopping at 100 kHz) ─► PA PAB PB PBB (break-before-make)
                                                                           QA QAB QB QBB (make-before-break)
  bias (beta multiplier + V_GS/R, start-up) ─► 5 µA into each block's IB; a ready timer (FEN, NRDY)
                                               bypasses hs_tailf and holds the headstage's input clamp
@@ -31,7 +32,10 @@ through a resistor ratio. Every block is hand-written transistor-level SPICE on 
 
 Blocks, one file each in `cells/`: `hs_opamp`, `hs_tailf` (the low-pass on the headstage tail's gate),
 `hs_rf`, `cfia`, `outbuf`, `vmid`, `bias`, `chopdrv`;
-`cells/channel.spice` wires them (ports `IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN OUT VMID VDD VSS`).
+`cells/channel.spice` wires them with the chopper control logic `chop_ctrl` (rtl/chop_ctrl.sv, synthesised
+to the kit's hd cells in `cells/chop_ctrl.spice`; ports `IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN TEST
+TEST_B OUT VALID VMID VDD VSS`). The real-number model of the channel is `model/clamp_model.sv` (Icarus;
+"The real-number model" in `docs/model.md`).
 The benches are plain ngspice decks in `benches/`; `benches/rig.spice` is the bench's sources and loads
 around one channel. The measurement code (the chopped noise estimate, the INL) is in `measure/`, with
 its tests in `tests/`.
@@ -77,11 +81,23 @@ against 2 ± 0.3 %), on the pending list with its cause. The crossings of the sp
 outside the three corners are in `docs/crossings.md`, their misses on the pending list too. The
 review table in `docs/review.md` gives the run behind each finding.
 
+## Set-up
+
+The sign-off command, ngspice, Magic, netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with the stock flow
+($FLOW_HOME) and the sky130A kit ($PDK_ROOT) come with the machine; `.ci/run` checks them. The rest:
+
+    apt-get update && apt-get install -y make python3
+    python3 -m pip install pytest numpy
+
 ## Commands
 
     make typical    # the channel's main job at typical: the model cell at two clamp levels, figures printed
     make layout     # draws the CFIA (layout/cfia.py, klayout.db under $PYTHON_EXE) into build/gds/cfia.gds
     make test       # the tests: pytest, then `signoff run` on each configuration in signoff/ (CI runs this)
+    make logic      # chop_ctrl's reset test and self-checking bench in Icarus, on the RTL and the netlist
+    make flow       # chop_ctrl through the kit's stock OpenROAD flow: slack at the slow and fast corners
+    make synth      # chop_ctrl to the kit's hd cells (Yosys), written over cells/chop_ctrl.spice
+    make protocol   # the clamp-step protocol on the model (outside CI; recorded in docs/model.md)
 
 `make plots` redraws the datasheet's curves in `docs/img/`, `make layout-png` the layout's picture, and
 `make crossings` runs the crossings of `docs/crossings.md` (all outside CI). `make test` builds the GDS

@@ -107,21 +107,41 @@ of the fifth-cut CFIA. They were not redrawn on the extraction.
 
 ## Using it
 
-- Null the pipette offset by moving VCLAMP (not VCLAMP_S) by minus the headstage offset: the residual
-  then is the chopped path's own.
-- Read OUT against VMID averaged over whole chopper periods (10 µs), or filter below 100 kHz first. OUT
-  carries a chopper-rate ripple of 4–59 mV peak to peak (table): mostly the chopped input offset of the
-  CFIA as a square wave at 100 kHz, since the CFIA's loop (unity gain at 120–180 kHz) follows it, plus a
-  step of a few mV at each swap from CH2's PMOS channel charge onto OUT (design notes, instrumentation
-  amplifier, entry 25). Its mean over a period is the reading; an ADC that samples OUT without averaging
-  or filtering aliases all of it.
-- Power-up: with RST_N high from the start, a 10 µs supply ramp gives a settled reading 93–203 µs after
-  VDD reaches 1.62 V (table). The bias block's ready timer starts with its core, not with a supply-good
-  condition, so a slower ramp is not covered: a ramp of 1 ms leaves the reading unsettled for 13.5 ms
-  (fast_hot) to 19.7 ms (tt), over 60 ms at slow_cold, with the electrode up to 1.16 V off V_clamp at
-  tt and fast_hot meanwhile (powerup bench, powerup_slow_us and in_dev_slow_mv, reported). With a slow
-  supply, hold RST_N low until the supply is good: the tail filter stays bypassed while RST_N is low
-  (that use was not simulated).
+- **Power-up and reset.** Hold RST_N low while the supply comes up and for at least one CLK_CHOP period
+  after; CLK_CHOP must run. With RST_N low the choppers hold phase A, VALID is low, and the headstage's
+  tail filter stays bypassed (FEN low) so that the tail follows the bias. Release RST_N once the supply is
+  good: the bias block's ready timer then releases the filter, chopping starts at the 4th CLK_CHOP edge,
+  and VALID rises at the 67th (330–335 µs at 200 kHz). With RST_N high from the start, a 10 µs supply ramp
+  gives a settled reading 93–203 µs after VDD reaches 1.62 V (powerup bench, table). The ready timer starts
+  with its core, not with a supply-good condition, so a slower ramp is not covered with RST_N high: a
+  1 ms ramp leaves the reading unsettled for 13.5 ms (fast_hot) to 19.7 ms (tt), over 60 ms at
+  slow_cold, with the electrode up to 1.16 V off V_clamp meanwhile (powerup bench, powerup_slow_us and
+  in_dev_slow_mv, reported). Holding RST_N low through such a ramp was not simulated.
+- **VALID.** Read the channel only while VALID is high. VALID counts 32 whole chopper periods (320 µs)
+  of running, the project's bound (320 µs) on the power-up bench's settling (93–203 µs, above); it falls
+  at the 3rd CLK_CHOP edge after CHOP_EN falls or TEST rises, and at once when RST_N falls. A clamp step
+  does not lower VALID: the headstage saturates for tens of µs and the reading then settles as the step
+  bench shows (clamp-step rows); leave the readings of that time out.
+- **Pipette-offset null.** Null the pipette and headstage offset by moving VCLAMP (not VCLAMP_S) by minus
+  the offset read with the pipette in the bath: the residual is then the chopped path's own (residual
+  offset row). The headstage offset is −0.79 … 0.86 mV at 3 sigma (tt).
+- **The filter ahead of an ADC (the design review, RV-5).** Read OUT against VMID. OUT carries the
+  chopper's ripple at 100 kHz and its harmonics: 4–59 mV peak to peak over the sign-off corners and 30
+  mismatch samples (table), mostly the CFIA's chopped input offset as a square wave, plus at each swap a
+  dip of a few mV that recovers within tens of ns and a smaller step from CH2's channel charge (the
+  model's rip_dip_v and rip_step_v; "The real-number model"). Its mean over a whole chopper period is the
+  reading, so either
+  - average OUT − VMID over whole chopper periods (an integrating ADC or a decimator whose windows are
+    locked to CLK_CHOP, 10 µs each or a multiple), or
+  - put a low-pass of at least fourth order with its corner at 20 kHz ahead of the ADC: by calculation
+    from the ripple row, a fourth-order Butterworth there passes 10 kHz within 0.02 dB and takes the
+    100 kHz fundamental down by 56 dB, 59 mV peak to peak to about 0.1 mV (a 16-bit ADC over ±0.5 V
+    has 15 µV steps: sixth order, 84 dB, for under one step); its harmonics fall faster.
+  An ADC that samples OUT with neither aliases the ripple into the band; sampling at 100 kHz in step
+  with the choppers turns it into an offset of up to half its peak to peak.
+- **Test modes.** TEST high with TEST_B low holds phase A, with TEST_B high phase B (set TEST_B before TEST
+  rises, clear it after TEST falls). The held gain is 1.9876 in phase A at tt (cfia bench gain_held)
+  against 2.0000 chopped: a test mode reads the unchopped path, its offset and its 1/f noise.
 - The clamp step saturates the headstage for tens of microseconds while the electrode charges through
   R_f; the reading recovers without latching (step bench).
 - Series-resistance and capacitance compensation are not part of this channel.

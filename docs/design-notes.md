@@ -1053,5 +1053,23 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
    own STA (flow/sta.tcl, each corner on the routed database) failed on that rounding at 1 ps. Fix: the
    cross-check allows 1e-5 relative or 0.001 ns; the figures are the project's STA's, per corner.
 
+6. **The noise bench at fast_hot reads nonsense with chop_ctrl in the channel (open).** The noise row at
+   fast_hot came out at 6.9e9 pA (signoff sim signoff/clamp.toml noise --corner fast_hot, and the same
+   from the model bench's noise deck), against 4.90 pA in the CI run before chop_ctrl; at slow_cold phase
+   A gave 3.32 pA, as before, and phase B 5.2e11 pA; tt gave 3.86 pA in both. Found with scratch
+   copies of the deck (22 December 2026, fast_hot): ngspice's .noise runs an operating point of its own,
+   and there dynamic gmin, true gmin and source stepping all fail and its pseudo-transient fallback ends
+   in a state whose transfer from IN to HS is 8.2 kohm (2.34 uV/rtHz over 0.285 nA/rtHz at 100 Hz);
+   the explicit `op` before it converges by dynamic gmin stepping to the right state (IN = HS = V_clamp
+   = 0.42 V, OUT - VMID = -28 uV), where `.ac` gives 18.4 MOhm to OUT and 9.30 MOhm to HS. The same deck
+   with chop_ctrl's instance taken out of a scratch copy of the channel gives the right transfer and
+   0.12 pA/rtHz at 100 Hz. Tried without effect: `alter` in place of `alterparam` and `reset` (the
+   analysis still starts its own stepping), a `reset` just before `noise`, RST_N low with FEN pulled high
+   (every register of chop_ctrl defined), 1 kohm pulls in place of 10 ohm, itl1 = 1000, gminsteps and
+   srcsteps of 200, a 400 us pseudo-transient (optran), and KLU (which has no noise analysis). Not
+   solved: the noise rows at fast_hot stand in the pending list with this figure, and so does the model's
+   SFDR at fast_hot, whose noise parameters come from the same deck (6.76 dB with a white density of
+   2.7e-9 A^2/Hz).
+
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".

@@ -14,8 +14,9 @@ this page says where its parameters come from, what it is used for, what it leav
 - The CFIA with outbuf as one loop: y = G x + a2 x² + a3 x³ + V_os over a single pole at f_u, with G the
   chopped gain while the choppers run and the held phase's gain (cfia_ga, cfia_gb) when a phase is held
   (the test modes, chopping stopped).
-- The ripple at OUT: a step at each swap, opposite at the two swaps, that decays with rip_tau_s, and the
-  chopped input offset as a square wave of ±rip_sq_v.
+- The ripple at OUT (the design review, RV-5): at each swap a step that is opposite at the two swaps and
+  decays with rip_tau_s (CH2's channel charge), a dip that is the same at both and recovers with
+  rip_dip_tau_s, and the chopped input offset as a square wave of ±rip_sq_v.
 - The input-referred noise current, white plus 1/f, S(f) = in_white_a2hz + in_flicker_a2/f, from a fixed
   seed.
 
@@ -36,7 +37,8 @@ parameter file that the model reads (`+params=FILE`):
 | cfia_ga, cfia_gb, cfia_a2, cfia_a3 | benches/model/cfia.sp | .dc sweeps of x over ±0.3 V with phase A and phase B held; a cubic fitted to each, a2 and a3 of their mean |
 | cfia_fu_hz | benches/model/cfia.sp | the closed loop's −3 dB in phase A |
 | cfia_g, cfia_vos_v | benches/model/cfia.sp | choppers running: the gain from x = ±0.15 V over whole periods, the residual offset at x = 0 |
-| rip_step_v, rip_tau_s | benches/model/cfia.sp | the part of OUT − VMID that turns sign between the swaps A→B and B→A, fitted as a decaying step after the dead time (measure/fits.py, swap_ripple) |
+| rip_step_v, rip_tau_s | benches/model/cfia.sp | the part of OUT − VMID that turns sign between the swaps A→B and B→A, fitted as a decaying step from 10 ns after the swap (measure/fits.py, swap_parts and exp_fit); where it has no decay to fit (within the waveform's resolution of nothing) the step is 0, and the bench prints rip_step_fitted = 0 and the odd part's largest size, rip_odd_max_v |
+| rip_dip_v, rip_dip_tau_s | benches/model/cfia.sp | the part that both swaps share, fitted the same way |
 | rip_sq_v | – | 0: these runs have no mismatch; the mismatch ripple is the offset bench's ripple_mv (reported) |
 | in_white_a2hz, in_flicker_a2 | benches/noise.sp | the held-phase spectra with the chopped blocks' 1/f moved to the chopper frequency (measure/chopped_noise.py's functions), the worse phase, fitted as white + 1/f over 1 Hz–10 kHz |
 
@@ -58,39 +60,37 @@ FIGURES
 
 ## The clamp-step protocol (`make protocol`)
 
-On the model at its nominal parameters (the defaults in model/clamp_model.sv, from the CI run of commit
-614dcb6; the headstage's pole pair there is an estimate, not a fit), noise and ripple on, choppers running,
-run here on 22 December 2026 (49.8 s in Icarus). Ten steps of 80 mV about 0.5 V, each a 400 µs ramp
+On the model at its nominal parameters (the defaults in model/clamp_model.sv: the headstage, the CFIA's
+curvature and pole and the swap's ripple from the model bench at tt of 22 December 2026, the rest from the
+CI run of commit 614dcb6), noise and ripple on, choppers running, `make protocol` run on 22 December 2026
+(55 s in Icarus). Ten steps of 80 mV about 0.5 V, each a 400 µs ramp
 (the model has no rails, and a step edge would ask the headstage for 4 V at HS: the design review, DR-13)
 and a hold to 6 ms; the reading is OUT − VMID over each chopper period through the nominal 25 MΩ.
 
 | step | V_clamp (V) | peak (nA) | settled (nA) | τ (µs) | R_pip (MΩ) | R_m (MΩ) | C_m (pF) |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.50 → 0.58 | 18.563 | 4.2118 | 473.2 | 3.9982 | 14.9920 | 149.922 |
-| 2 | 0.58 → 0.50 | −18.569 | 0.0001 | 474.1 | 4.0035 | 14.9914 | 150.052 |
-| 3 | 0.50 → 0.42 | −18.563 | −4.2108 | 473.7 | 4.0000 | 14.9984 | 150.016 |
-| 4 | 0.42 → 0.50 | 18.557 | 0.0004 | 473.5 | 3.9982 | 14.9989 | 149.994 |
-| 5 | 0.50 → 0.58 | 18.568 | 4.2101 | 473.7 | 3.9992 | 15.0047 | 150.015 |
-| 6 | 0.58 → 0.50 | −18.569 | −0.0014 | 472.7 | 3.9925 | 15.0034 | 149.916 |
-| 7 | 0.50 → 0.42 | −18.555 | −4.2108 | 474.1 | 4.0038 | 15.0011 | 150.003 |
-| 8 | 0.42 → 0.50 | 18.563 | −0.0003 | 473.2 | 3.9939 | 15.0060 | 150.008 |
-| 9 | 0.50 → 0.58 | 18.560 | 4.2106 | 473.6 | 3.9977 | 15.0007 | 150.043 |
-| 10 | 0.58 → 0.50 | −18.554 | 0.0007 | 474.2 | 4.0028 | 14.9998 | 150.071 |
+| 1 | 0.50 → 0.58 | 18.596 | 4.2113 | 473.2 | 4.0017 | 14.9891 | 149.825 |
+| 2 | 0.58 → 0.50 | −18.608 | −0.0003 | 474.1 | 4.0065 | 14.9888 | 149.967 |
+| 3 | 0.50 → 0.42 | −18.605 | −4.2113 | 473.7 | 4.0028 | 14.9949 | 149.940 |
+| 4 | 0.42 → 0.50 | 18.594 | −0.0000 | 473.5 | 4.0015 | 14.9950 | 149.908 |
+| 5 | 0.50 → 0.58 | 18.606 | 4.2095 | 473.7 | 4.0028 | 15.0019 | 149.919 |
+| 6 | 0.58 → 0.50 | −18.607 | −0.0018 | 472.8 | 3.9956 | 15.0010 | 149.832 |
+| 7 | 0.50 → 0.42 | −18.594 | −4.2114 | 474.0 | 4.0063 | 14.9979 | 149.926 |
+| 8 | 0.42 → 0.50 | 18.600 | −0.0007 | 473.2 | 3.9972 | 15.0021 | 149.923 |
+| 9 | 0.50 → 0.58 | 18.593 | 4.2101 | 473.6 | 4.0013 | 14.9976 | 149.948 |
+| 10 | 0.58 → 0.50 | −18.591 | 0.0002 | 474.2 | 4.0057 | 14.9975 | 149.986 |
 
-Mean R_m 14.9996 MΩ (−0.002 %, spread 0.0046 MΩ), C_m 150.004 pF (+0.003 %, spread 0.048 pF), R_pip
-3.9990 MΩ, against the cell's 15 MΩ, 150 pF and 4 MΩ: the reading chain takes the cell's values back
+Mean R_m 14.9966 MΩ (−0.023 %, spread 0.0045 MΩ), C_m 149.917 pF (−0.055 %, spread 0.050 pF), R_pip
+4.0022 MΩ, against the cell's 15 MΩ, 150 pF and 4 MΩ: the reading chain takes the cell's values back
 through the model's own noise and ripple.
 
 ## What it leaves out
 
 - Rails and saturation: the model is linear past the channel's swing. The clamp step of the step bench
   (160 mV in one edge) saturates the headstage on transistors; the model would not, so its protocol ramps.
-- The part of the swap's ripple that both swaps share. The cfia deck at tt shows, after each swap, a
-  spike in the dead time and a dip of about 1.8 mV that recovers within about 40 ns, the same at A→B and
-  B→A; only the odd part (the model's rip_step_v, about 60 µV with τ about 180 ns at tt) changes sign.
-  The model carries the odd part and the mismatch square wave; the common dip averages out of a reading
-  over whole periods but is in OUT's peak to peak. The model bench prints its size as
-  model_rip_common_v beside the parameters.
+- The dead time's spike at each swap (about +16 mV for about 4 ns at tt): the dip is fitted from 10 ns
+  after the swap. The spike and the dip move a reading over whole periods by a few µV at OUT (under
+  0.2 pA), the same at every level, so the transimpedance does not see them.
 - Mismatch: the model's parameters are those of the no-mismatch runs; rip_sq_v and the offsets of a die
   are set from the parameter file where they are wanted.
 - The tail filter's memory and the bias block's ready timer (power-up): the model starts from its
@@ -105,8 +105,14 @@ through the model's own noise and ripple.
   R_f A0/(1 + A0)/D(s), with the electrode's voltage through (1 + s R_f C_f)/D(s); the model bench fits
   the pair to HS/I_M as it is.
 - The ripple's step was first fitted to OUT − VMID after one swap as it is: the dead time's spike and
-  the dip that both swaps share (above) set the fit, not the step that the model carries. Fix: the odd part of the two swaps
-  alone is fitted, from 10 ns after the swap over 2 µs (swap_ripple), and the common part is printed.
+  the dip that both swaps share set the fit, not the step. Fix: the two swaps' odd part is fitted for the
+  step and their even part for the dip, from 10 ns after the swap over 2 µs.
+- The cfia deck's waveform first had steps of up to 20 ns: the dip (about 13 ns at tt) was resolved only
+  by its first points, and at slow_cold the odd part (under 50 µV) had no decay to fit, so the model bench
+  stopped there. Fix: the waveform's run takes steps of at most 2 ns and the fit 1000 points (the dip at
+  slow_cold then fits: −5.8 mV, 6.5 ns, scratch run of the cfia deck). The odd part at slow_cold still has
+  no decay to fit at 2 ns (under 89 µV, no trend): it gives a step of 0 with its size printed
+  (rip_odd_max_v).
 - The noise fit first failed at every corner: ngspice writes the .noise frequencies rounded (1.0000000001
   Hz), and the fit's window, exactly 1 Hz, lay outside them. Fix: the window is the samples' where the two
   differ by rounding only (a test covers it).
