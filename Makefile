@@ -34,15 +34,15 @@ layout-png: build/gds/cfia.gds
 typical:
 	$(SIGNOFF) sim signoff/clamp.toml clamp --corner tt
 
-# The datasheet's curves (outside CI): the ac, noise and step benches at tt, then docs/plots.py. A sim
-# exits non-zero when a row misses its limit; the curves are drawn all the same. The benches' old folders
-# are removed first, so a sim that wrote nothing stops plots.py instead of leaving it an older run.
-plots:
+# The datasheet's curves (outside CI): the ac, noise, step, inl, offset (no mismatch) and model benches at tt,
+# then docs/plots.py. A sim exits non-zero when a row misses its limit; the curves are drawn all the same.
+# The benches' old folders are removed first, so a sim that wrote nothing stops plots.py instead of leaving
+# it an older run.
+plots: layout
 	$(PYTHON) -m pip install -q matplotlib
-	rm -rf build/signoff/clamp.sim.ac build/signoff/clamp.sim.noise build/signoff/clamp.sim.step
-	-$(SIGNOFF) sim signoff/clamp.toml ac --corner tt
-	-$(SIGNOFF) sim signoff/clamp.toml noise --corner tt
-	-$(SIGNOFF) sim signoff/clamp.toml step --corner tt --samples 0
+	rm -rf build/signoff/clamp.sim.*
+	-$(SIGNOFF) sim signoff/clamp.toml ac noise inl model --corner tt -j 4
+	-$(SIGNOFF) sim signoff/clamp.toml step offset --corner tt --samples 0 -j 2
 	$(PYTHON) docs/plots.py
 
 # The crossings of the specification's ranges outside CI: each block's shortest bench, and the channel's

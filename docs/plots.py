@@ -35,7 +35,7 @@ def one(pattern):
 
 def transimpedance():
     freq, mag = [], []
-    with open(one("clamp.sim.ac/spec/ac/tt*/ac_tz.txt")) as handle:
+    with open(one("clamp.sim.*/spec/ac/tt*/ac_tz.txt")) as handle:
         for line in handle:
             words = line.split()
             freq.append(float(words[0]))
@@ -54,7 +54,7 @@ def chopped_density(columns):
     """Input-referred density (A^2/Hz) with every chopped device's 1/f replaced by its folded residual, as
     the noise bench's post-script counts it (--chopped .xcfia., the devices on cfia's x and OC kept)."""
     freq, gain_sq = chopped_noise._referred(columns)
-    netlist = one("clamp.sim.noise/spec/noise/tt*/cells.spice")
+    netlist = one("clamp.sim.*/spec/noise/tt*/cells.spice")
     kept = [f".{name}." for name in netlist_mos.mos_on_nets(netlist, "cfia", ["x", "OC"])]
     total = [i * i for i in columns["inoise_spectrum"]]
     for device, flicker in chopped_noise.flicker_parts(columns).items():
@@ -67,7 +67,7 @@ def chopped_density(columns):
 
 
 def noise():
-    columns = rawfile.read(one("clamp.sim.noise/spec/noise/tt*/noise_a.raw"))
+    columns = rawfile.read(one("clamp.sim.*/spec/noise/tt*/noise_a.raw"))
     freq = columns["frequency"]
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.loglog(freq, [v * 1e15 for v in columns["inoise_spectrum"]], label="held phase A, as ngspice gives it")
@@ -86,7 +86,7 @@ def noise():
 
 
 def step():
-    columns = rawfile.read(one("clamp.sim.step/spec/step/tt*/step.raw"))
+    columns = rawfile.read(one("clamp.sim.*/spec/step/tt*/step.raw"))
     time = [t * 1e6 for t in columns["time"]]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
     top.plot(time, columns["v(hs)"], label="HS")
@@ -105,7 +105,7 @@ def step():
 
 def inl_curves():
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    logs = sorted(glob.glob(os.path.join(BUILD, "clamp.sim.inl/spec/inl/tt*/run.log")))
+    logs = sorted(glob.glob(os.path.join(BUILD, "clamp.sim.*/spec/inl/tt*/run.log")))
     if len(logs) != 2:
         raise SystemExit(f"plots: {len(logs)} inl runs at tt under {BUILD}, two (V_clamp 0.42 and 0.58 V) are needed")
     for log in logs:
@@ -130,20 +130,20 @@ def inl_curves():
 
 
 def ripple():
-    columns = rawfile.read(one("clamp.sim.offset/spec/offset/tt*/ripple.raw"))
+    columns = rawfile.read(one("clamp.sim.*/spec/offset/tt*/ripple.raw"))
     pairs = [(t, v) for t, v in zip(columns["time"], columns["rd"]) if 22e-6 <= t <= 42e-6]
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot([t * 1e6 for t, _ in pairs], [v * 1e3 for _, v in pairs])
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUT - VMID (mV)")
-    ax.set_title("OUT's ripple over two chopper periods, one mismatch sample, tt\n(extracted CFIA, offset bench)")
+    ax.set_title("OUT's ripple over two chopper periods, tt, no mismatch\n(extracted CFIA, offset bench)")
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "ripple.png"), dpi=90, metadata=TAG)
 
 
 def model_spectrum():
-    values = np.asarray(spectrum.read_record(one("clamp.sim.model/spec/model/tt*/sfdr.txt")))
+    values = np.asarray(spectrum.read_record(one("clamp.sim.*/spec/model/tt*/sfdr.txt")))
     # the record is coherent (whole sine cycles at the chopper rate): no window, as measure/spectrum.py
     power = np.abs(np.fft.rfft(values)) ** 2
     freq = np.arange(len(power)) * spectrum.RATE_HZ / len(values)

@@ -166,15 +166,24 @@ def cfia(workdir):
             "rip_sq_v": 0.0}, extra
 
 
-def noise(workdir):
+def noise(workdir, tz_expected):
+    """The noise densities from benches/noise.sp's held phases, the worse of those whose .noise transfer from
+    IN to OUT - VMID (onoise over inoise at its lowest frequency) is the channel's, tz_expected within 20 %.
+    A phase whose .noise ran on a wrong operating point (design notes, chopper control logic, entry 6) is
+    left out and said so; with none left the bench stops."""
     folder, figures = run("noise", read_file(os.path.join(ROOT, "benches/noise.sp")), workdir)
     if need(figures, "noise_phase_b", "noise") != 1 or need(figures, "noise_phase_a", "noise") != 1:
         raise BenchError("noise: a phase was not held")
     kept = [f".{name}." for name in netlist.mos_on_nets(os.environ["SIGNOFF_NETLIST"], "cfia", ["x", "OC"])]
-    best = None
+    best, usable = None, {}
     for phase in ("a", "b"):
         columns = rawfile.read(os.path.join(folder, f"noise_{phase}.raw"))
         freq, gain_sq = chopped_noise._referred(columns)
+        transfer = math.sqrt(gain_sq[0])
+        usable[phase] = abs(transfer / tz_expected - 1) <= 0.2
+        print(f"model_noise_transfer_{phase}_mohm = {transfer / 1e6:.5g}")
+        if not usable[phase]:
+            continue
         total = [i * i for i in columns["inoise_spectrum"]]
         for device, flicker in chopped_noise.flicker_parts(columns).items():
             if chopped_noise.is_chopped(device, [".xcfia."], kept):
@@ -184,10 +193,13 @@ def noise(workdir):
         rms = math.sqrt(chopped_noise.integrate(freq, total))
         if best is None or rms > best[0]:
             best = (rms, freq, total)
+    if best is None:
+        raise BenchError(f"noise: neither phase's .noise transfer is the channel's {tz_expected / 1e6:.4g} MOhm "
+                         "(a wrong operating point in the analysis)")
     white, flicker = fits.noise_fit(best[1], best[2])
     if white < 0:
         raise BenchError(f"noise: the white fit is negative ({white:g} A^2/Hz)")
-    return {"in_white_a2hz": white, "in_flicker_a2": max(flicker, 0.0)}, best[0]
+    return {"in_white_a2hz": white, "in_flicker_a2": max(flicker, 0.0)}, best[0], usable
 
 
 def model(workdir, params):
@@ -236,7 +248,7 @@ def main():
         params.update(headstage(workdir, rf, cf))
         amp, extra = cfia(workdir)
         params.update(amp)
-        nz, irn = noise(workdir)
+        nz, irn, usable = noise(workdir, rf * params["cfia_g"])
         params.update(nz)
         tz_model, sfdr = model(workdir, params)
         _, chan = run("channel", read_file(os.path.join(ROOT, "benches/clamp.sp")), workdir)
@@ -246,6 +258,8 @@ def main():
         return 1
     for name, value in params.items():
         print(f"model_{name} = {value:.6g}")
+    for phase, ok in usable.items():
+        print(f"model_noise_phase_{phase}_used = {int(ok)}")
     for name, value in extra.items():
         print(f"model_{name} = {value:.4g}")
     print(f"model_irn_pa = {irn * 1e12:.5g}")

@@ -30,7 +30,7 @@ also in signoff/pending where a row judges them.
 | RV-2 the bias block's noise reached the electrode through the headstage tail | hs_tailf: the tail's gate low-passed (MOS resistor chain and about 146 pF; row tailf_corner ≤ 100 Hz); noise shares | tailf corner 45 / 15 / 79 Hz; at fast_hot bias 0.26 pA and filter 0.29 pA, together 0.39 pA rss (target 0.5) | CI run | met |
 | RV-3 the CFIA's current sources at a gain of about 40 | cfia: impedance level scaled threefold (tails 4 × 60 uA, R_d 13.3 kOhm, dividers 150 kOhm a half), lvt sinks of 25 units; noise shares with the INL rows held | cfia share 0.94 / 0.77 / 1.29 pA (was 1.52 per sink at fast_hot); INL met (DR-1) | CI run, extracted CFIA | met |
 | RV-4 the headstage pair's white noise | hs_opamp: larger input pair nearer weak inversion; hs bench (rows hs_white_noise, hs_cmrr, hs_gain_low_end) | e_n 6.48 / 5.79 / 7.76 nV/rtHz (≤ 8); hs_opamp share 0.83 / 0.78 / 0.96 pA; CMRR 113.1 / 103.7 / 98.7 dB; a0_lo_db 97.4 / 100.2 / 87.8 | CI run | met |
-| RV-5 a dip at OUT at every swap | cause: scratch copies of the cfia bench (CH2's device widths and OUT's load changed one at a time); offset bench ripple_mv, OUT − VMID peak to peak over two periods, 30 samples a corner (row output_ripple, reported) | cause: CH2's PMOS channel charge onto OUT's 10 pF, out as the phase-A side turns off and back as the phase-B side turns on (design notes, instrumentation amplifier, entry 25); ripple lowest / mean / highest 12.2 / 22.9 / 43.5 (tt), 3.9 / 15.4 / 36.6 (slow_cold), 28.8 / 39.3 / 58.9 mV (fast_hot), mostly the chopped input offset as a square wave | cause: schematic, scratch decks; ripple: CI run, extracted CFIA | shown; the datasheet states it with the averaging it needs; the model that must carry it is not built (pending: model) |
+| RV-5 a dip at OUT at every swap | cause: scratch copies of the cfia bench (CH2's device widths and OUT's load changed one at a time); offset bench ripple_mv, OUT − VMID peak to peak over two periods, 30 samples a corner (row output_ripple, reported) | cause: CH2's PMOS channel charge onto OUT's 10 pF, out as the phase-A side turns off and back as the phase-B side turns on (design notes, instrumentation amplifier, entry 25); ripple lowest / mean / highest 12.2 / 22.9 / 43.5 (tt), 3.9 / 15.4 / 36.6 (slow_cold), 28.8 / 39.3 / 58.9 mV (fast_hot), mostly the chopped input offset as a square wave | cause: schematic, scratch decks; ripple: CI run, extracted CFIA | shown; the datasheet states it with the filter or averaging it needs (Using it); the model carries it: rip_step_v / rip_tau_s (the swaps' odd part), rip_dip_v / rip_dip_tau_s (their common dip), fitted at each corner by the model bench's cfia deck (CI run, model bench), and rip_sq_v for a die's mismatch square wave (set from the offset row's ripple, not fitted: those runs have no mismatch) |
 | RV-6 post-chopper cascodes carry an unchopped static offset | cfia bench: 1 mV on each post-chopper cascode gate (NMOS pair 1, PMOS P2) through the ports CGNX, CGNO, CGPX, CGPO (row cfia_cascode_injection); the same at the eight crossings | 1.28 / 1.34 / 1.38 uV per mV (≤ 1.5); at the crossings 1.06–1.34, but 1.59–1.62 at ff_hot_low and 2.13–2.16 at ss_rlow_hot | CI run and crossings record, extracted CFIA | met at the sign-off corners; pending at the hot low-supply crossings (crossing-cfia-injection) |
 | RV-7 OC's resting level divided by stage 1's gain | ocslope bench in the channel with the bias block's own currents (row oc_level_slope); cfia bench res_uv with no mismatch (row cfia_systematic_offset) | slope −0.0027 pA/mV at tt; res_uv −2.9 / −24.6 / −2.5 uV (±25); −25.37 uV at the crossing ss_cold_lo | CI run and crossings record, extracted CFIA | met at the sign-off corners (slow_cold within 0.4 uV of the bar); pending at ss_cold_lo (crossing-cfia-residual) |
-| RV-8 the tail's filter has noise and memory of its own | noise bench: the filter's MOS resistors make noise in .noise (row tailf_thermal_noise, a known answer), its share; stepmem bench (row step_memory); powerup bench with RST_N high from the start (row powerup ≤ 320 us; powerup_slow_us reported) | ratio 0.93 / 0.91 / 0.93 of 4kT Re Z; filter share 0.21 / 0.14 / 0.29 pA; step_memory 0.086 / 0.103 / 0.094 pA; power-up 136 / 203 / 93 us on a 10 us ramp; on a 1 ms ramp 19.7 ms (tt), 13.5 ms (fast_hot), over 60 ms (slow_cold) | CI run | met for the rows; the slow ramp is pending (powerup-slow-ramp: the ready timer starts with the core, not a supply-good condition) |
+| RV-8 the tail's filter has noise and memory of its own | noise bench: the filter's MOS resistors make noise in .noise (row tailf_thermal_noise, a known answer), its share; stepmem bench (row step_memory); powerup bench with RST_N high from the start (row powerup ≤ 320 us; powerup_slow_us reported) | ratio 0.93 / 0.91 / 0.93 of 4kT Re Z; filter share 0.21 / 0.14 / 0.29 pA; step_memory 0.086 / 0.103 / 0.094 pA; power-up 136 / 203 / 93 us on a 10 us ramp; on a 1 ms ramp 19.7 ms (tt), 13.5 ms (fast_hot), over 60 ms (slow_cold) | CI run | met for the rows; the slow ramp is pending (powerup-slow-ramp: the ready timer starts with the core, not a supply-good condition); VALID's delay, 32 chopper periods (320 µs), is the power-up row's bound, over the 93–203 µs the bench shows (rtl/chop_ctrl.sv, N_VALID; the logic bench checks the edge it rises at) |
