@@ -73,9 +73,11 @@ def noise():
     ax.loglog(freq, [v * 1e15 for v in columns["inoise_spectrum"]], label="held phase A, as ngspice gives it")
     _, chopped = chopped_density(columns)
     ax.loglog(freq, [max(v, 0) ** 0.5 * 1e15 for v in chopped], label="chopped estimate (the noise row)")
-    gain = [o / i for o, i in zip(columns["onoise_spectrum"], columns["inoise_spectrum"])]
-    if "onoise_rnz" in columns:
-        ax.loglog(freq, [v / g * 1e15 for v, g in zip(columns["onoise_rnz"], gain)], label="R_f alone (4kT/R_f), the floor")
+    # R_f's floor, sqrt(4kT/R_f), at the R_f that the same run measured (tt: 27 C)
+    with open(os.path.join(os.path.dirname(one("clamp.sim.*/spec/noise/tt*/noise_a.raw")), "run.log")) as handle:
+        rf = chopped_noise.logged(handle.read(), "rf_meas_mohm") * 1e6
+    floor = (4 * 1.380649e-23 * 300.15 / rf) ** 0.5
+    ax.loglog([freq[0], freq[-1]], [floor * 1e15] * 2, "--", label=f"R_f's floor, 4kT/R_f ({rf / 1e6:.2f} MOhm)")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input current noise (fA/rtHz)")
     ax.set_title("Input-referred noise, tt (extracted CFIA, noise bench)")
@@ -121,7 +123,7 @@ def inl_curves():
                 [100 * (v - (v0 + slope * (i - i0))) / slope / inl.FULL_SCALE for i, v in found],
                 marker="o", label=f"V_clamp {level}")
     ax.set_xlabel("input current I_M (nA)")
-    ax.set_ylabel("deviation from the end-point line (% of 20 nA)")
+    ax.set_ylabel("off the end-point line (% of 20 nA)", fontsize=8)
     ax.set_title("INL, tt (extracted CFIA, inl bench)")
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
@@ -129,14 +131,35 @@ def inl_curves():
     fig.savefig(os.path.join(OUT, "inl.png"), dpi=90, metadata=TAG)
 
 
+def binary_raw(path):
+    """{name: [values]} of an ngspice binary raw file with real values (the offset bench writes ripple.raw so)."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    head, sep, body = data.partition(b"Binary:\n")
+    if not sep:
+        raise SystemExit(f"plots: {path} is not an ngspice binary raw file")
+    lines = head.decode("ascii", "replace").splitlines()
+    count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + k].split()[1] for k in range(count)]
+    if "complex" in head.decode("ascii", "replace").lower().split("flags:")[1].splitlines()[0]:
+        raise SystemExit(f"plots: {path} holds complex values")
+    values = np.frombuffer(body[:8 * count * points], dtype="<f8")
+    if values.size != count * points:
+        raise SystemExit(f"plots: {path} is cut short")
+    table = values.reshape(points, count)
+    return {name: table[:, k].tolist() for k, name in enumerate(names)}
+
+
 def ripple():
-    columns = rawfile.read(one("clamp.sim.*/spec/offset/tt*/ripple.raw"))
+    columns = binary_raw(one("clamp.sim.*/spec/offset/tt*/ripple.raw"))
     pairs = [(t, v) for t, v in zip(columns["time"], columns["rd"]) if 22e-6 <= t <= 42e-6]
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot([t * 1e6 for t, _ in pairs], [v * 1e3 for _, v in pairs])
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUT - VMID (mV)")
-    ax.set_title("OUT's ripple over two chopper periods, tt, no mismatch\n(extracted CFIA, offset bench)")
+    ax.set_title("OUT ripple, two chopper periods, tt, no mismatch\n(extracted CFIA, offset bench)")
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "ripple.png"), dpi=90, metadata=TAG)
@@ -153,7 +176,7 @@ def model_spectrum():
     ax.set_xlim(0, 10)
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("dB against the carrier")
-    ax.set_title("Model output, 18 nA at 1 kHz, tt (model, model bench)")
+    ax.set_title("Model output, 18 nA at 1 kHz, tt\n(the model, parameters from the model bench)")
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "model_spectrum.png"), dpi=90, metadata=TAG)

@@ -96,14 +96,23 @@ slow_cold / fast_hot) against 2 ± 1 %. 179.8 × 277.8 µm (49,951 µm²), not c
 
 ## Curves
 
-All at tt, from `make plots` (the ac, noise and step benches), drawn before the CFIA was drawn: schematic
-of the fifth-cut CFIA. They were not redrawn on the extraction.
+All at tt from `make plots` (22 December 2026: the ac, noise, inl and model benches, and the step and
+offset benches with no mismatch, each at tt; then docs/plots.py), with the CFIA extracted and every other
+block on its schematic, chop_ctrl's hd cells included; the spectrum is the model's.
 
 ![Transimpedance against frequency](img/transimpedance.png)
 
-![Input-referred current noise, held phase, with R_f's share](img/noise.png)
+![Input-referred current noise at tt: the held phase as ngspice gives it (its 1/f is the CFIA's, unchopped), the chopped estimate that the noise row integrates, and R_f's thermal floor](img/noise.png)
+
+![INL against input current at both clamp ends](img/inl.png)
 
 ![A 160 mV clamp step with no cell: HS saturates while the electrode charges through R_f, then recovers](img/clamp_step.png)
+
+![OUT − VMID over two chopper periods, unfiltered, no mismatch](img/ripple.png)
+
+![The model's output spectrum for the SFDR case, 18 nA at 1 kHz](img/model_spectrum.png)
+
+The drawn CFIA is pictured above (The drawn CFIA).
 
 ## Using it
 
