@@ -1063,13 +1063,26 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
    the explicit `op` before it converges by dynamic gmin stepping to the right state (IN = HS = V_clamp
    = 0.42 V, OUT - VMID = -28 uV), where `.ac` gives 18.4 MOhm to OUT and 9.30 MOhm to HS. The same deck
    with chop_ctrl's instance taken out of a scratch copy of the channel gives the right transfer and
-   0.12 pA/rtHz at 100 Hz. Tried without effect: `alter` in place of `alterparam` and `reset` (the
+   0.12 pA/rtHz at 100 Hz (these scratch runs lacked signoff's .spiceinit, ngbehavior=hsa; the signoff runs,
+   which have it, read the same nonsense). Tried without effect: `alter` in place of `alterparam` and `reset` (the
    analysis still starts its own stepping), a `reset` just before `noise`, RST_N low with FEN pulled high
    (every register of chop_ctrl defined), 1 kohm pulls in place of 10 ohm, itl1 = 1000, gminsteps and
    srcsteps of 200, a 400 us pseudo-transient (optran), and KLU (which has no noise analysis). Not
    solved: the noise rows at fast_hot stand in the pending list with this figure, and so does the model's
    SFDR at fast_hot, whose noise parameters come from the same deck (6.76 dB with a white density of
    2.7e-9 A^2/Hz).
+
+7. **One mismatch sample at fast_hot chops with phase A stuck (open).** The CI run of 22 December 2026 gave
+   the offset row at fast_hot 402.9 pA in sample 25 and -2.04 ... -0.04 pA in the other 29. Its deck,
+   rerun alone with signoff's .spiceinit, reproduces it and shows why: from the first edge that
+   chop_ctrl passes (DCLK at 14.5 us) PA stays low and QB high, while PB and QA pulse at every DCLK
+   edge (every 5 us): chopdrv's divider does not divide and its break-before-make latch stays on one
+   side, so the output choppers never demodulate and OUT sits at +10.07 mV, the CFIA's unchopped offset,
+   with a swap transient every 5 us. chopdrv passed its own bench at every corner (its CLK from a 50 ohm
+   source); here its CLK is the hd clock gate's output, and the draws of this sample probably differ from the CI
+   run before chop_ctrl (its hd cells take mismatch draws of their own; not checked).
+   Not mended: the first edge's shape against chopdrv's input stage and divider under this draw is the
+   next thing to look at. The row stands in the pending list with this figure.
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
