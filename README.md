@@ -42,12 +42,15 @@ its tests in `tests/`.
 
 ## Results
 
-From the CI run of commit 614dcb6 (`.ci/run` on a clean clone, 22 December 2026: `make test`, that is
-`signoff run` of signoff/cfia.toml and of signoff/clamp.toml). Every figure is ngspice on the kit's
-models with **the CFIA extracted** from its drawing (Magic, capacitance only) and every other block
-(headstage, R_f, tail filter, outbuf, vmid, bias, chopdrv) **on its schematic**; none is from the
-real-number model, which is not built. '3 sigma' is the spread about the mean of 30 fixed-seed mismatch
-samples; the extraction draws the mismatch of each finger on its own.
+From the CI run of commit a16f7bc (`.ci/run` on a clean clone with an empty HOME, 22 December 2026:
+`make test`, that is the tests, then `signoff run` of signoff/cfia.toml and of signoff/clamp.toml), where
+a row names no other run. Every transistor figure is ngspice on the kit's models with **the CFIA
+extracted** from its drawing (Magic, capacitance only), chop_ctrl as its synthesised hd cells, and every
+other block **on its schematic**. Rows marked *model* are the real-number model, its parameters from the
+block runs of the model bench at the same corner. '3 sigma' is the spread about the mean of 30
+fixed-seed mismatch samples. Rows marked were not yet reached by that CI run when this page was
+written; their figures are from `signoff sim signoff/clamp.toml BENCH --corner ...` runs of the same
+code on 22 December 2026.
 
 | row (limit) | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|
@@ -55,20 +58,34 @@ samples; the extraction draws the mismatch of each finger on its own.
 | transimpedance at every corner (17.5–32.5 MΩ) | 25.00 MΩ | 30.92 MΩ | 18.55 MΩ | met |
 | bandwidth (≥ 10 kHz) | 44.8 kHz | 30.6 kHz | 75.6 kHz | met |
 | INL at V_clamp 0.42 / 0.58 V (≤ 0.15 %) | 0.021 / 0.039 % | 0.037 / 0.092 % | 0.136 / 0.066 % | met |
-| noise, 1 Hz–10 kHz, 20 pF, chopped .noise estimate (≤ 5 pA) | 3.86 pA | 3.32 pA | 4.90 pA | met |
-| noise, stretch (≤ 4.5 pA; gates nothing) | 3.86 pA | 3.32 pA | 4.90 pA | missed at fast_hot (stretch) |
-| noise with the model cell (reported) | 7.40 pA | 6.87 pA | 8.46 pA | reported |
-| residual offset, 3 sigma about the mean (±4 pA) | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | met |
-| residual offset with a 45 % clock (±4 pA) | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | met |
-| headstage offset, 3 sigma (reported) | −0.79 … 0.86 mV | | | reported |
-| clamp step, settled shift, worst of 10 samples (≤ 5 pA) | 0.29 pA | 0.37 pA | 0.45 pA | met |
-| OUT − VMID ripple, peak to peak, unfiltered, 30 samples (reported) | 12.2 … 43.5 mV | 3.9 … 36.6 mV | 28.8 … 58.9 mV | reported |
+| noise, 1 Hz–10 kHz, 20 pF, chopped .noise estimate (≤ 5 pA) | 3.86 pA | 5.2e11 pA (phase A 3.32) | 6.9e9 pA | pending: .noise's own operating point is wrong at slow_cold (phase B) and fast_hot with chop_ctrl (design notes, chopper control logic, entry 6) |
+| noise with the model cell (reported) | 7.40 pA | 6.87 pA | 6.4e9 pA | reported (fast_hot: the same fault) |
+| residual offset, 3 sigma about the mean (±4 pA) | −2.25 … 1.22 pA | −2.62 … 2.12 pA | −209 … 234 pA | pending at fast_hot: sample 25 (402.9 pA) chops with PA stuck low; the other 29 −2.04 … −0.04 pA (entry 7) |
+| residual offset with a 45 % clock (±4 pA) | −2.26 … 1.23 pA | −2.62 … 2.11 pA | the same sample | pending at fast_hot |
+| headstage offset, 3 sigma (reported) | −0.79 … 0.86 mV | −0.74 … 0.81 mV | −0.89 … 0.94 mV | reported |
+| clamp step, settled shift, worst of 10 samples (≤ 5 pA) | 0.29 pA | 0.53 pA | 0.46 pA | met |
+| OUT − VMID ripple, peak to peak, unfiltered: lowest, mean, highest of 30 (reported) | 12.3, 23.0, 43.5 mV | 4.0, 15.4, 36.6 mV | 21.7, 38.4, 59.0 mV | reported |
 | power (≤ 1.3 mW at tt) | 0.869 mW | | | met |
 | headstage phase margin (≥ 55°) | 68.8° | 74.4° | 58.0° | met |
 | CFIA loop phase margin (≥ 55°) | 88.0° | 88.7° | 87.0° | met |
-| bias start-up (≤ 50 µs) | 0 µs | 0.61 µs | 0 µs | met (the core is within 2 % when the supply arrives) |
-| SFDR on the model (≥ 55 dB), model agreement (≤ 1 %) | | | | model not built (pending) |
-| logic bench, reset, slack, routing | | | | logic not built (pending) |
+| step memory (≤ 1 pA, project row) | 0.086 pA | 0.103 pA | 0.094 pA | met |
+| SFDR, *model*, 18 nA at 1 kHz (≥ 55 dB) | 82.66 dB | 67.92 dB | not printed | met at tt and slow_cold; pending at fast_hot: the model bench stops at its noise step (the noise deck's wrong operating point) |
+| model agreement, *model* against transistors (≤ 1 %) | 0.013 % | 0.21 % | not printed | met at tt and slow_cold; pending at fast_hot, the same stop |
+| logic bench failures, reset test unknown outputs (0, 0) | 0, 0 | | | met (no corner) |
+| setup / hold slack at the flow's slow and fast corners, 5 % derate (≥ 0) | 3997.05 / 0.2051 ns | | | met (no corner) |
+| violations after detailed routing (0) | 0 | | | met (no corner) |
+
+Planted faults (signoff's faults check): R_f with a segment left out (hsrf bench, rf_value_tt), the
+drawn CFIA's gate pair swapped (signoff/cfia.toml, caught by LVS), VALID one chopper period early (logic
+bench: 21 failures, `tb/run_logic.sh` on a patched copy), and pair 1's R_d a tenth of its length (the
+model's SFDR at tt 16.85 dB against 82.66, `signoff sim ... model --corner tt` on a patched copy; with
+`--release` only, for CI's time). In the CI run of commit a16f7bc the first three were caught; the R_d fault
+was not counted, since the SFDR row already fails at fast_hot without it (the model bench stops there).
+
+The CI run's verdict was **SIGNOFF FAIL** on signoff/clamp.toml: the residual offset at fast_hot (one
+mismatch sample in which chopdrv's phase A never rises) was not yet on the pending list; it is now,
+with the noise rows at slow_cold and fast_hot and the model's rows at fast_hot, whose noise deck runs on
+a wrong operating point with chop_ctrl's cells. Every other locked row was met at every corner.
 
 The drawn CFIA alone (signoff/cfia.toml, the same CI run): DRC clean in Magic's full rules and the
 kit's KLayout deck, LVS match by netgen, its row cfia_gain (chopped gain, 2 ± 1 %) 2.0000 / 2.0102 /

@@ -6,6 +6,44 @@ cfia bench at three corners, its layout fault) and of signoff/clamp.toml, whole,
 bench at the corners its rows ask for with the CFIA extracted. The channel's transients are the cost:
 each chopper period (10 us) of the whole channel on transistors.
 
+CI's wall time with chop_ctrl, the model and the logic, CI run of commit a16f7bc (`.ci/run` on a clean
+clone with an empty HOME, started 16:46 on 22 December 2026, 8 cores; for its first 19 minutes `make
+plots` ran beside it at the lowest priority): **6928 s (115.5 minutes)**, of which signoff/cfia.toml about 9 minutes, signoff/clamp.toml's spec check 5834 s and its faults check 830 s (the R_d fault's three model runs most of it). Its verdict was SIGNOFF FAIL: the residual offset at fast_hot (one sample, now on the pending list) and the R_d fault, which signoff could not count as caught because the SFDR row already fails at fast_hot without it. Core time of its clamp spec check by bench
+(each run's deck written to its last file written, summed), the whole of it (the model bench's block runs write into folders of their own, which this count misses: its figure is low):
+
+| bench | runs | core-seconds |
+|---|---|---|
+| offset | 90 | 17371 |
+| step | 30 | 13151 |
+| inl | 6 | 9822 |
+| model | 3 | 1710 |
+| noise | 3 | 916 |
+| powerup | 3 | 857 |
+| clamp | 3 | 661 |
+| cfia | 3 | 657 |
+| stepmem | 3 | 426 |
+| stab | 3 | 223 |
+| ocslope | 1 | 185 |
+| power | 1 | 137 |
+| chopdrv | 3 | 66 |
+| flow | 1 | 60 |
+| ac | 3 | 57 |
+| logic | 1 | 30 |
+| hs | 3 | 16 |
+| startup | 3 | 6 |
+| vmid | 3 | 1 |
+| hsrf | 3 | 1 |
+| in all | | 46353 (about 97 minutes of 8 cores) |
+
+Against the run of commit 614dcb6 below: inl 9,822 core-seconds against 3,874, offset 17,371 against
+8,577, step 13,151 against 7,016. chop_ctrl's 657 transistors switch at every CLK_CHOP edge, and the
+channel's decks take about 1.5 to 2.5 times as long a chopper period (the clamp deck at tt: 266 s against
+183 s; design notes, chopper control logic, entry 3). CI's time here is 120 minutes a run: with the R_d
+fault's three reruns of the model bench (about 15 minutes of wall time after the spec check) the run would
+pass it, so that fault runs with `signoff run --release` only.
+
+The run of commit 614dcb6, before chop_ctrl:
+
 CI's wall time, CI run of commit 614dcb6 (`.ci/run` on a clean clone with an empty HOME, 22 December
 2026, 8 cores): **3514 s (58.6 minutes)**, of which signoff/cfia.toml took about 8 minutes (its spec
 check 431 s) and signoff/clamp.toml's spec check 3068 s. CI aims at 30 minutes: this misses it.

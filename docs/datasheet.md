@@ -1,9 +1,11 @@
 # Datasheet: outrigger-clamp patch-clamp headstage channel (SKY130)
 
 Status: the CFIA is drawn (DRC clean, LVS matched) and simulated from its extraction (capacitance only);
-every other block is a transistor-level schematic with junction areas. Every figure below is ngspice on
-the kit's models from the CI run of commit 614dcb6 (`make test`, 22 December 2026) unless a line names
-another run; "extracted CFIA" is that mix. None is from the real-number model, which is not built.
+chop_ctrl is synthesised to the kit's hd cells and simulated as their transistors; every other block is a
+transistor-level schematic with junction areas. Figures are ngspice on the kit's models from the CI run of
+commit a16f7bc (`make test`, 22 December 2026) unless a line names another run ("extracted CFIA" is that
+mix); rows marked *model* are the real-number model (model/clamp_model.sv) with parameters from the model
+bench's block runs at the same corner.
 
 ## What it is
 
@@ -39,8 +41,9 @@ low supply, passives against transistors, both V_clamp ends) are in "Crossings o
 
 ## Electrical characteristics
 
-Extracted CFIA, CI run of commit 614dcb6 (`signoff run signoff/clamp.toml`). 3 sigma: about the mean of
-30 fixed-seed mismatch samples.
+Extracted CFIA, CI run of commit a16f7bc (`signoff run signoff/clamp.toml`) where a row names no other
+run; marks a figure from `signoff sim` of the same code on 22 December 2026 that the CI run had not
+reached when this page was written. 3 sigma: about the mean of 30 fixed-seed mismatch samples.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
@@ -48,14 +51,14 @@ Extracted CFIA, CI run of commit 614dcb6 (`signoff run signoff/clamp.toml`). 3 s
 | R_f | hs_rf alone | 12.50 MΩ | 15.42 MΩ | 9.30 MΩ | 12.5 MΩ ± 0.5 % at tt |
 | −3 dB bandwidth | 20 pF electrode, no cell | 44.8 kHz | 30.6 kHz | 75.6 kHz | ≥ 10 kHz |
 | INL, ±20 nA | V_clamp 0.42 / 0.58 V | 0.021 / 0.039 % | 0.037 / 0.092 % | 0.136 / 0.066 % | ≤ 0.15 % |
-| input noise, 1 Hz–10 kHz | 20 pF, chopped .noise estimate | 3.86 pA | 3.32 pA | 4.90 pA | ≤ 5 pA |
-| input noise, as ngspice gives it | choppers held, 1/f unchopped | 4.60 pA | 3.86 pA | 6.01 pA | – |
-| input noise with the cell | 4 MΩ, 150 pF ∥ 15 MΩ | 7.40 pA | 6.87 pA | 8.46 pA | reported |
-| residual offset | 3 sigma, 30 samples | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | ±4 pA |
-| residual offset, 45 % clock | 3 sigma, 30 samples | −2.27 … 1.23 pA | −2.67 … 2.12 pA | −2.56 … 0.07 pA | ±4 pA |
-| headstage offset | 3 sigma, 30 samples | −0.79 … 0.86 mV | – | – | reported |
-| OUT − VMID ripple, peak to peak | unfiltered, 30 samples: lowest, mean, highest | 12.2, 22.9, 43.5 mV | 3.9, 15.4, 36.6 mV | 28.8, 39.3, 58.9 mV | reported (see Using it) |
-| clamp-step shift | 160 mV, no cell, worst of 10 samples | 0.29 pA | 0.37 pA | 0.45 pA | ≤ 5 pA |
+| input noise, 1 Hz–10 kHz | 20 pF, chopped .noise estimate | 3.86 pA | 3.32 pA (phase A; phase B's .noise not valid) | not valid (4.90 pA before chop_ctrl, CI run of 614dcb6) | ≤ 5 pA; pending: .noise's own operating point with chop_ctrl (design notes, chopper control logic, entry 6) |
+| input noise, as ngspice gives it | choppers held, 1/f unchopped | 4.60 pA | 3.86 pA (phase A) | not valid (6.01 pA before chop_ctrl) | – |
+| input noise with the cell | 4 MΩ, 150 pF ∥ 15 MΩ | 7.40 pA | 6.87 pA | not valid (8.46 pA before chop_ctrl) | reported |
+| residual offset | 3 sigma, 30 samples | −2.25 … 1.22 pA | −2.62 … 2.12 pA | −209 … 234 pA: one sample, 402.9 pA, chops with PA stuck low; the other 29 −2.04 … −0.04 pA | ±4 pA; pending at fast_hot (entry 7) |
+| residual offset, 45 % clock | 3 sigma, 30 samples | −2.26 … 1.23 pA | −2.62 … 2.11 pA | the same sample | ±4 pA; pending at fast_hot |
+| headstage offset | 3 sigma, 30 samples | −0.79 … 0.86 mV | −0.74 … 0.81 mV | −0.89 … 0.94 mV | reported |
+| OUT − VMID ripple, peak to peak | unfiltered, 30 samples: lowest, mean, highest | 12.3, 23.0, 43.5 mV | 4.0, 15.4, 36.6 mV | 21.7, 38.4, 59.0 mV | reported (see Using it) |
+| clamp-step shift | 160 mV, no cell, worst of 10 samples | 0.29 pA | 0.53 pA | 0.46 pA | ≤ 5 pA |
 | step memory | the clamp-step reading's part still decaying with the tail filter, against the reading 40 ms later, choppers held | 0.086 pA | 0.103 pA | 0.094 pA | ≤ 1 pA (project row) |
 | supply power | idle, chopping | 0.869 mW | – | – | ≤ 1.3 mW at tt |
 | headstage phase margin | 20 pF electrode | 68.8° | 74.4° | 58.0° | ≥ 55° |
@@ -67,6 +70,11 @@ Extracted CFIA, CI run of commit 614dcb6 (`signoff run signoff/clamp.toml`). 3 s
 | VMID error | CH2 divider and ±1 µA | 0.068 % | 0.066 % | 0.089 % | ±1 % |
 | chopper phases | dead time / overlap (PA/PB, QA/QB) | 4.1 / 4.2 ns | 6.2 / 6.2 ns | 3.1 / 3.2 ns | 2–8 ns |
 | phase balance, 45 % and 50 % clock | abs(T_A − T_B) | 0.16 ns | 0.31 ns | 0.09 ns | ≤ 1 ns |
+| SFDR, *model* | 18 nA, 1 kHz, 10 kHz band | 82.66 dB | 67.92 dB | not printed | ≥ 55 dB |
+| transimpedance, *model* against transistors | the clamp bench's case | 0.013 % | 0.21 % | not printed | ≤ 1 % |
+| VALID after RST_N rises | CLK_CHOP 200 kHz | 67th rising edge, 330–335 µs | – | – | logic bench (Icarus, RTL and netlist): 0 failures |
+| outputs unknown after reset | Icarus reset test, RTL and netlist | 0 | – | – | 0 |
+| chop_ctrl setup / hold slack | the flow's slow and fast corners, 5 % derate | 3997.05 / 0.2051 ns | – | – | ≥ 0 |
 
 ### Where the noise comes from
 

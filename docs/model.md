@@ -56,7 +56,29 @@ that the model's is compared with; no parameter comes from it.
 
 ## Figures
 
-FIGURES
+The model bench in the CI run of commit a16f7bc (22 December 2026), where a line names no other run:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| sfdr_db (row sfdr, ≥ 55 dB) | 82.66 dB | 67.92 dB | not printed |
+| tz_err_pct (row model_agreement, ≤ 1 %) | 0.013 % | 0.21 % | not printed |
+| the model's transimpedance / the channel's (MΩ) | 24.999 / 25.002 | 30.989 / 30.924 | not printed |
+
+At fast_hot the bench stops at its noise step: neither held phase's .noise transfer is the channel's
+(the noise deck's wrong operating point with chop_ctrl; design notes, chopper control logic, entry 6). At
+slow_cold it takes phase A alone. Before that check existed, a run at fast_hot (signoff sim, 22 December
+2026) went through with a white density from the wrong operating point: tz_err_pct 0.25 % (the noise does
+not enter it) and an SFDR of 6.76 dB (the noise does).
+
+The parameters at tt from `make plots`' model run (22 December 2026): R_f 12.4995 MΩ, C_f 0.392 pF,
+A0 3.563e5, the closed loop's pole pair 67.26 kHz with Q 0.532, headstage offset −2.6 µV; G 1.99997
+chopped, 1.98759 held in either phase, a2 −1.22e-3 /V, a3 −7.57e-4 /V², CFIA offset −5.78 µV, f_u
+153.5 kHz; the swaps' step 63.1 µV (τ 176 ns) and common dip −4.50 mV (τ 12.5 ns); white noise
+1.491e-27 A²/Hz (3.86 pA over 10 kHz) and no 1/f. Its SFDR 82.66 dB with the spur at 2 kHz (the
+model's a2 on the 18 nA sine), its agreement 0.0129 % (24.999 against 25.002 MΩ).
+
+The model's own benches on its nominal parameters: tb_clamp 24.9999 MΩ, the test's known answer to
+1e-6 MΩ (tests/test_spectrum.py); `make protocol`, below.
 
 ## The clamp-step protocol (`make protocol`)
 

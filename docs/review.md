@@ -7,7 +7,8 @@ commit 614dcb6 (`.ci/run` on a clean clone, 22 December 2026: `signoff run signo
 `signoff run signoff/cfia.toml`), ngspice on the kit's models with **the CFIA extracted** from its
 drawing and every other block on its schematic. 'met' means the run was made and the figure is within
 its bar; 'pending' means it was run and missed, or not all of it is built, with the reason; both are
-also in signoff/pending where a row judges them.
+also in signoff/pending where a row judges them. The CI run of commit a16f7bc (22 December 2026, with
+chop_ctrl, the real-number model and the logic in the channel) is named where it changed a line.
 
 | finding | test or run | figure | run | status |
 |---|---|---|---|---|
@@ -15,14 +16,14 @@ also in signoff/pending where a row judges them.
 | DR-2 VMID sag under the CH2 divider | vmid bench: vmid_err_pct with a 300 kOhm divider and 1 uA either way (row vmid_accuracy) | 0.068 / 0.066 / 0.089 % | CI run (schematic of vmid) | met |
 | DR-3 switch resistance across the signal range | cfia bench: dron_pct, CH2's R_on change over OUT 0.16–1.46 V (row cfia_switch_resistance); gain_chop (row cfia_chopped_gain) | dron_pct 0.0094 / 0.0291 / 0.0048 % of 2 R_div (≤ 0.03); gain_chop 2.0000 / 2.0102 / 1.9909 | CI run, extracted CFIA | ΔR_on met; the gain window 2 ± 0.3 % is pending: its cause is Gm1 against Gm2 at different common modes, not CH2 (design notes) |
 | DR-4 R_f's temperature coefficient | hsrf bench rf_tc_err_pct at 0, 27, 85 C (row rf_temperature); noise bench rf_noise_ratio (row rf_thermal_noise) | rf_tc_err_pct within 0.0014 %; R_f 12.50 / 15.42 / 9.30 MOhm; rf_noise_ratio 1.0001 / 1.0001 / 1.0000 | CI run | met |
-| DR-5 noise budget | noise bench: irn_pa (chopped estimate by measure/chopped_noise.py) at every corner (row noise), shares by block | 3.86 / 3.32 / 4.90 pA; at fast_hot R_f 4.61, cfia 1.29, hs_opamp 0.96, hs_tailf 0.29, bias 0.26 pA | CI run, extracted CFIA | met (the stretch row, 4.5 pA, misses at fast_hot; it gates nothing) |
+| DR-5 noise budget | noise bench: irn_pa (chopped estimate by measure/chopped_noise.py) at every corner (row noise), shares by block | 3.86 / 3.32 / 4.90 pA; at fast_hot R_f 4.61, cfia 1.29, hs_opamp 0.96, hs_tailf 0.29, bias 0.26 pA | CI run, extracted CFIA | met (the stretch row, 4.5 pA, misses at fast_hot; it gates nothing) ; CI run of a16f7bc: 3.86 pA at tt, but at slow_cold (phase B) and fast_hot ngspice's .noise runs on a wrong operating point of its own with chop_ctrl's cells (5.2e11 and 6.9e9 pA; phase A at slow_cold 3.32 pA): pending (clamp:spec:noise), design notes, chopper control logic, entry 6 |
 | DR-6 headstage phase margin | stab bench pm_hs_deg at every corner (row pm_headstage); hs bench gbw (row hs_gbw) | pm 68.8 / 74.4 / 58.0 deg; gbw 6.62 / 6.28 / 5.59 MHz; at the crossings pm 57.8–74.4 deg, gbw 4.969 MHz at ff_rhigh_cold_hi | CI run; crossings record (make crossings) | met at the sign-off corners; hs_gbw at one crossing is pending (crossing-hs-gbw) |
 | DR-7 dead time on the current-carrying choppers | chopdrv: break-before-make PA/PB, make-before-break QA/QB with the CFIA as load (rows cfia_dead_time, cfia_overlap and their back edges); dead-time sweep benches/deadtime.sp (outside CI) | dead time 4.1 / 6.2 / 3.1 ns, overlap 4.2 / 6.2 / 3.2 ns; the sweep: res_uv about −4 uV per ns of CH1/CH2 dead time, none against the CH3/CH4 overlap (no chopper joins x to OC now) | CI run; the sweep: tt, schematic, design notes (instrumentation amplifier, entry 26) | met; the dead-time term is the likely cause of the crossing miss crossing-cfia-residual (pending) |
 | DR-8 chopped gain is not the static gain | cfia bench gain_chop against gain_held (row cfia_chopped_gain); clamp bench tz_mohm (row transimpedance_tt) | gain_chop 2.0000 against gain_held 1.9876 at tt; tz_mohm 25.00 at tt | CI run, extracted CFIA | met at tt (transimpedance_tt, cfia_gain 2 ± 1 %); the 0.3 % budget is pending at slow_cold and fast_hot |
-| DR-9 residual offset and the headstage offset | offset bench: pipette-offset null by alterparam in the same sample, then res_pa (rows offset, offset_duty45, headstage_offset), 30 samples a corner | res_pa 3 sigma about the mean −2.27 … 1.23 (tt), −2.67 … 2.12 (slow_cold), −2.56 … 0.07 pA (fast_hot); hs_offset −0.79 … 0.86 mV (tt) | CI run, extracted CFIA | met |
+| DR-9 residual offset and the headstage offset | offset bench: pipette-offset null by alterparam in the same sample, then res_pa (rows offset, offset_duty45, headstage_offset), 30 samples a corner | res_pa 3 sigma about the mean −2.27 … 1.23 (tt), −2.67 … 2.12 (slow_cold), −2.56 … 0.07 pA (fast_hot); hs_offset −0.79 … 0.86 mV (tt) | CI run, extracted CFIA | met ; CI run of a16f7bc: tt −2.25 … 1.22, slow_cold −2.62 … 2.12 pA, met; fast_hot −209 … 234 pA from one sample (402.9 pA) whose chopdrv never raises PA: pending (clamp:spec:offset), design notes, chopper control logic, entry 7 |
 | DR-10 start-up bench blind to a dead bias | startup bench: zero-current start, three ramps, failing value unless the current is within 5 % of the forced-on value and the start-up branch ≤ 1 % (rows startup, bias_startup_branch) | settle_us 0 / 0.61 / 0 us; start-up branch 0.35 / 0.058 / 0.93 % | CI run (schematic of bias) | met |
 | DR-11 common modes of Gm1 and Gm2 | the sign convention OUT − VMID = +25 MOhm × I_M (clamp bench dim_na > 0 gives tz_mohm > 0); inl at both V_clamp ends | dim_na = +8.42 nA gives tz_mohm = +25.00 at tt | CI run, extracted CFIA | met |
-| DR-12 CI time | seconds per chopper period measured at each corner ("CI time"); CI's wall time | CI 3514 s (58.6 min) on 8 cores; about 11–13 s a chopper period with the extracted CFIA against about 2 s on the schematic | CI run | missed: CI aims at 30 minutes; the cause (the extraction's 523 fingers and 653 capacitors) and what would bring it down are in "CI time" |
+| DR-12 CI time | seconds per chopper period measured at each corner ("CI time"); CI's wall time | CI 3514 s (58.6 min) on 8 cores; about 11–13 s a chopper period with the extracted CFIA against about 2 s on the schematic | CI run | missed: CI aims at 30 minutes; the cause (the extraction's 523 fingers and 653 capacitors) and what would bring it down are in "CI time" ; CI run of a16f7bc: see "CI time" (chop_ctrl makes the channel's decks 1.5–2.5 times slower; the R_d fault runs with --release to keep CI within its 120 minutes) |
 | DR-13 clamp step saturates the headstage | step bench through saturation and recovery (rows clamp_step, step_settled); stepmem bench (row step_memory) | shift worst of 10 samples 0.29 / 0.37 / 0.45 pA; step_memory 0.086 / 0.103 / 0.094 pA | CI run, extracted CFIA | met |
 | SR-1 residual offset needs a 50 % clock | chopdrv divides CLK_CHOP by two; duty_err_ns at 50 % and 45 % duty (row chop_phase_balance); res45_pa (row offset_duty45) | duty_err_ns 0.16 / 0.31 / 0.09 ns; res45_pa equal to res_pa within 0.003 pA at every corner's 3 sigma bounds | CI run | met |
 | SR-2 cascode mismatch across the sinks' output conductance | cfia: NMOS pairs 3 and 2 before CH3 and pair 1 after it; PMOS P1 before CH4 and P2 after it; the injection row (RV-6) | see RV-6 | CI run, extracted CFIA | met at the sign-off corners; see RV-6 for the crossings |
