@@ -156,8 +156,8 @@ def cfia(workdir):
         _, step, tau = fits.exp_fit(grid, odd, 0.0, 1e-9, 10e-6)
         fitted = 1
     except fits.FitError:
-        # no decay to fit: the odd part is within the waveform's resolution of nothing (at slow_cold, under
-        # 50 uV with no trend); the model takes no step there, and the size it stays under is printed
+        # no decay to fit (the search ends at a bound): the odd part is within the waveform's resolution of
+        # nothing (at slow_cold under 0.1 mV, no trend); the model takes no step there, and its size is printed
         step, tau, fitted = 0.0, 1e-9, 0
     extra = {"rip_step_fitted": fitted, "rip_odd_max_v": odd_max}
     return {"cfia_g": need(figures, "cfia_g", "cfia"), "cfia_ga": ca[1], "cfia_gb": cb[1],
