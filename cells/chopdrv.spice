@@ -1,72 +1,17 @@
-* chopdrv: chopper phase generator.  CLK (200 kHz, any duty) is divided by two in a toggle flip-flop,
-* so each phase lasts one whole clock period (phases A and B equal whatever the clock's duty).
+* chopdrv: chopper phase generator, no state of its own.  PH comes from chop_ctrl's phase flip-flop
+* (rtl/chop_ctrl.sv): low is phase A, high is phase B; it toggles on rising CLK_CHOP edges, so each phase
+* lasts one whole clock period whatever the clock's duty.  chopdrv turns PH into two sets:
 * PA/PB break-before-make (dead time 2-8 ns) with complements PAB/PBB; QA/QB make-before-break (overlap
-* 2-8 ns) with complements QAB/QBB.  RST_N low or EN low holds phase A (PA = QA = 1, PB = QB = 0).
-* Divider state: QS (0 = phase A, 1 = phase B), QSB its complement.  To hold phase B in a .noise run
-* (EN and RST_N high, CLK held low): .nodeset v(X.QS)=VDD v(X.SA)=VDD v(X.MA)=VDD v(X.QSB)=0 v(X.MB)=0
-* (X = the instance); with CLK held low the slave latch keeps QS and the master follows it.
-.subckt chopdrv CLK RST_N EN PA PAB PB PBB QA QAB QB QBB VDD VSS
-* ---- input buffer: CLK arrives through 50 ohm with 5 ns edges; a small first inverter (its crowbar
-*      current lasts the edge) then a stronger one; CK and CKB feed the flip-flop's phase generator
-XMNI1 CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPI1 CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNI2 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPI2 CK CKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* ---- RI = RST_N AND EN: low resets the divider to phase A (QS = 0) asynchronously
-XMNRNa RIB RST_N rn_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNRNb rn_x EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRNa RIB RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRNb RIB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNRI RI RIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRI RI RIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- the flip-flop's two clock phases, non-overlapping: PH2 (master transparent) while CLK is low, PH1
-*      (slave transparent) while CLK is high, each starting only after the other has ended (a cross-coupled
-*      NOR pair, each NOR fed back from the other's buffered output). With CK and CKB driving both latches
-*      directly, CKB rose one inverter before CK fell at every falling CLK edge: for that moment both latches
-*      were transparent, and in one mismatch sample of the channel's offset runs the state raced through and
-*      the divider toggled on a falling edge too (design notes, chopdrv)
-*      N1 = NOR(CKB, PH2): high once CLK is high and PH2 has fallen; N2 = NOR(CK, PH1) likewise
-XMNF1a N1 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNF1b N1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF1a n1_x CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPF1b N1 PH2 n1_x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNF2a N2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNF2b N2 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPF2a n2_x CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPF2b N2 PH1 n2_x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-*      buffers: PH1B = NOT N1, PH1 = NOT PH1B (and PH2 likewise); each phase drives two TGs and a NOR.
-*      L = 0.5 (not 0.15) slows them so that the gap, NOR plus buffer, is a few hundred ps at fast_hot and
-*      not the 60 ps of minimum-length buffers (chopdrv bench, ff_gap_ns)
-XMNH1B PH1B N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPH1B PH1B N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNH1 PH1 PH1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPH1 PH1 PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNH2B PH2B N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPH2B PH2B N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNH2 PH2 PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPH2 PH2 PH2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ---- toggle flip-flop, TG master-slave, advances as PH1 rises (after CLK rises); D = QS
-*      master: transparent while PH2 is high (TM), holds through MF/TMF otherwise
-XMNTM MA PH2 QS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTM MA PH2B QS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNM1 MB MA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPM1 MB MA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-*      master keeper: weak (L = 0.5) so TM overrides it
-XMNM2 MF MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPM2 MF MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNTMF MA PH2B MF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTMF MA PH2 MF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-*      slave: transparent while PH1 is high (TS); QSB = NAND(SA, RI) forces QS = 0 in reset
-XMNTS SA PH1 MB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTS SA PH1B MB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS1a QSB SA s1_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS1b s1_x RI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPS1a QSB SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPS1b QSB RI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS2 QS QSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPS2 QS QSB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNTSF SA PH1B QS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPTSF SA PH1 QS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2-8 ns) with complements QAB/QBB.  PH low: PA = QA = 1, PB = QB = 0.  A bench or a .noise run holds a
+* phase by holding PH.
+.subckt chopdrv PH PA PAB PB PBB QA QAB QB QBB VDD VSS
+* ---- input buffer: PH arrives from a flip-flop's output over ~80 um of wire; a small first inverter
+*      (PHB, which is also QSB, the core's "phase A" input) then a stronger one (QS, "phase B").  QS lags
+*      QSB by one inverter, a few tens of ps, far inside the delay chains' 2-8 ns
+XMNI1 QSB PH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI1 QSB PH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNI2 QS QSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPI2 QS QSB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ---- break-before-make core: cross-coupled NORs, each fed back through a non-inverting delay
 *      nA = NOR(QS, dB), nB = NOR(QSB, dA): nA high = phase A; dead time = delay chain + one NOR
 XMNNAa NA QS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
