@@ -1,17 +1,14 @@
-* ac: -3 dB bandwidth of the transimpedance, 20 pF electrode, no cell, choppers held in phase A
+* ac (view: the analog core, PH held low by a bench source): -3 dB bandwidth of the transimpedance, 20 pF
+* electrode, no cell, choppers held in phase A; no logic acts in a small-signal analysis
 .include cells/channel.spice
 .include benches/rig.spice
-.param vpo=0 duty=0.5 chop=0 rst0=1
+.param vpo=0 chop=0 phb=0 rst0=1
 vsup sup 0 {vdd}
 rsup sup vdd 1
 vcl  vcl 0 {vclamp}
-xr   in out vmid vcl bath vdd rig
+xr   in out vmid vcl bath vdd rig_core
 * the input: I_M drawn out of IN
 iin  in 0 dc 0 ac 1
-* phase A held: chop_ctrl's registers have no defined state in an operating point with RST_N high, so
-* chopdrv's EN (DEN, from chop_ctrl) is pulled low through 10 Ohm, which overrides the cell driving it
-vden den0 0 0
-rden den0 xr.xch.xcore.den 10
 .control
 set num_threads=1
 ac dec 40 10 1meg

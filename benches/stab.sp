@@ -1,10 +1,11 @@
-* stab: phase margins of the headstage loop (20 pF electrode) and of the instrumentation amplifier's loop
+* stab (view: the analog core, PH held low by a bench source): phase margins of the headstage loop (20 pF electrode) and of the instrumentation amplifier's loop
 * through outbuf (10 pF), choppers held in phase A, by Tian's injection. The channel's core is broken at
 * its two driving points (cells/channel.spice): the headstage op-amp's output HSD against HS, and outbuf's
 * output OUTD against OUT. Each probe is a 0 V source in series (the DC path kept) and a current source
 * into the loop side; the loop gain is T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(drive)/v(loop) with the
 * voltage injected, Ti = -iL/(iL + 1) with the current injected, iL the current from the driving point
-* into the loop through the probe. Sources as in the rig (benches/rig.spice), CHOP_EN low.
+* into the loop through the probe. Sources as in the rig (benches/rig.spice, rig_core), PH held low
+* through 2 kOhm (phase A); no logic acts in a small-signal analysis.
 .include cells/channel.spice
 .param vpo=0
 vsup sup 0 {vdd}
@@ -15,22 +16,13 @@ rcls vcl vclamps 100
 vbath bath0 0 0.5
 rbath bath0 bath 100
 cel  in bath 20p
-vclk clk0 0 0
-rclk clk0 clk 50
 vrst rst0 0 {vdd}
 rrst rst0 rstn 1k
-ven  en0 0 0
-ren  en0 chopen 1k
+vph  ph0 0 0
+rph  ph0 ph 2k
+cph  ph 0 10f
 cout out 0 10p
-vtst tst0 0 0
-rtst tst0 test 1k
-rtstb tst0 testb 1k
-cval valid 0 1p
-xch  in vclamp vclamps clk rstn chopen test testb out valid vmid vdd 0 hsd hs outd channel_core
-* phase A held: chop_ctrl's registers have no defined state in an operating point with RST_N high, so
-* chopdrv's EN (DEN, from chop_ctrl) is pulled low through 10 Ohm, which overrides the cell driving it
-vden den0 0 0
-rden den0 xch.den 10
+xch  in vclamp vclamps ph rstn out vmid vdd 0 hsd hs outd core_loops
 * Tian probes
 vths hs hsd dc 0 ac 1
 iths 0 hs dc 0 ac 0
