@@ -30,19 +30,16 @@ rcs ncl cs 100
 vmd nmd 0 {vdd/2}
 rmd nmd vmid 100
 
-* ---- chopper phases from chopdrv, instantiated as in the channel; CLK_CHOP 200 kHz, 5 ns edges,
-* through 50 ohm; EN high through 1 kohm; RST_N low at t = 0 (operating point, loop gain: phase A held),
-* released at 1 us through 1 kohm. CLK rises at 2.5 us + k*5 us, each rise swaps the phase: A -> B at
-* 42.5 us, B -> A at 47.5 us. chopdrv has its own rail (same voltage) so idd counts cfia and outbuf only.
+* ---- chopper phases from chopdrv, instantiated as in the channel; its PH from a source through 2 kOhm with
+* 0.2 ns edges into 10 fF, as chop_ctrl's flip-flop drives it: low at t = 0 (operating point, loop gain:
+* phase A held), then toggling every 5 us (one CLK_CHOP period), first rise at 2.5 us: A -> B at 42.5 us,
+* B -> A at 47.5 us. chopdrv has its own rail (same voltage) so idd counts cfia and outbuf only.
 vdrv vdrvn 0 {vdd}
 rdrv vdrvn vdd_d 1
-vclk nclk 0 pulse(0 {vdd} 2.5u 5n 5n 2.495u 5u)
-rclk nclk clk 50
-vrst nrst 0 pwl(0 0 1u 0 1.005u {vdd})
-rrst nrst rst_n 1k
-ven nen 0 {vdd}
-ren nen en 1k
-xdrv clk rst_n en pa pab pb pbb qa qab qb qbb vdd_d 0 chopdrv
+vph nph 0 pulse(0 {vdd} 2.5u 0.2n 0.2n {5u-0.2n} 10u)
+rph nph ph 2k
+cph ph 0 10f
+xdrv ph pa pab pb pbb qa qab qb qbb vdd_d 0 chopdrv
 * mid-supply reference for the timing measures
 vhv hv 0 {vdd/2}
 
