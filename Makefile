@@ -26,16 +26,16 @@ build/gds/%.gds: layout/cfia.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/cfia.py $* $@
 
-# The layout's picture in docs/img (outside CI).
+# The layout's picture in doc/img (outside CI).
 layout-png: build/gds/cfia.gds
-	$(KLAYOUT_PYTHON) layout/png.py $< docs/img/cfia_layout.png 700
+	$(KLAYOUT_PYTHON) layout/png.py $< doc/img/cfia_layout.png 700
 
 # The channel's main job at typical: the model cell under two clamp levels, figures printed.
 typical:
 	$(SIGNOFF) sim signoff/clamp.toml clamp --corner tt
 
 # The datasheet's curves (outside CI): the ac, noise, step, inl, offset (no mismatch) and model benches at tt,
-# then docs/plots.py. A sim exits non-zero when a row misses its limit; the curves are drawn all the same.
+# then doc/plots.py. A sim exits non-zero when a row misses its limit; the curves are drawn all the same.
 # The benches' old folders are removed first, so a sim that wrote nothing stops plots.py instead of leaving
 # it an older run.
 plots: layout
@@ -43,7 +43,7 @@ plots: layout
 	rm -rf build/signoff/clamp.sim.*
 	-$(SIGNOFF) sim signoff/clamp.toml ac noise inl model --corner tt -j 4
 	-$(SIGNOFF) sim signoff/clamp.toml step offset --corner tt --samples 0 -j 2
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 # The crossings of the specification's ranges outside CI: each block's shortest bench, and the channel's
 # loop stability (stab), once at each corner that crossings/crossings.toml adds (slow and cold, fast and hot
@@ -78,7 +78,7 @@ flow:
 
 # The clamp-step protocol on the model cell (outside CI): model/tb_protocol.sv in Icarus at the model's nominal
 # parameters, ten 80 mV steps about 0.5 V; its table goes to build/model/protocol.txt and is recorded in
-# docs/model.md.
+# doc/model.md.
 protocol:
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/tb_protocol.vvp model/clamp_model.sv model/tb_protocol.sv

@@ -10,7 +10,7 @@
 // the readings are exact integrals over whole periods, the noise is refreshed every 0.5 us at either step,
 // and a step of 100 ns adds 50 ns of delay a section, which moves no harmonic. Run at both steps on 20 sine
 // cycles, nominal parameters with their noise and with cfia_a3 = 0.5, the SFDR agreed to 0.0001 dB (87.2179
-// and 50.0933 dB; docs/model.md). The input sine is refreshed every model step (held over it).
+// and 50.0933 dB; doc/model.md). The input sine is refreshed every model step (held over it).
 
 `timescale 1ns / 1ps
 

@@ -35,7 +35,7 @@ Blocks, one file each in `cells/`: `hs_opamp`, `hs_tailf` (the low-pass on the h
 `cells/channel.spice` wires them with the chopper control logic `chop_ctrl` (rtl/chop_ctrl.sv, synthesised
 to the kit's hd cells in `cells/chop_ctrl.spice`; ports `IN VCLAMP VCLAMP_S CLK_CHOP RST_N CHOP_EN TEST
 TEST_B OUT VALID VMID VDD VSS`). The real-number model of the channel is `model/clamp_model.sv` (Icarus;
-"The real-number model" in `docs/model.md`).
+"The real-number model" in `doc/model.md`).
 The benches are plain ngspice decks in `benches/`; `benches/rig.spice` is the bench's sources and loads
 around one channel. The measurement code (the chopped noise estimate, the INL) is in `measure/`, with
 its tests in `tests/`.
@@ -90,13 +90,13 @@ a wrong operating point with chop_ctrl's cells. Every other locked row was met a
 The drawn CFIA alone (signoff/cfia.toml, the same CI run): DRC clean in Magic's full rules and the
 kit's KLayout deck, LVS match by netgen, its row cfia_gain (chopped gain, 2 ± 1 %) 2.0000 / 2.0102 /
 1.9909 at tt / slow_cold / fast_hot, extracted: **SIGNOFF PASS**. Its area is 49,951 µm² (179.8 ×
-277.8 µm, not compacted); a picture is in `docs/img/cfia_layout.png`.
+277.8 µm, not compacted); a picture is in `doc/img/cfia_layout.png`.
 
 The project's own rows (block budgets and the design reviews' cases) are in `signoff/clamp.toml`; of
 them only cfia_chopped_gain misses at the sign-off corners (2.0102 at slow_cold, 1.9909 at fast_hot,
 against 2 ± 0.3 %), on the pending list with its cause. The crossings of the specification's ranges
-outside the three corners are in `docs/crossings.md`, their misses on the pending list too. The
-review table in `docs/review.md` gives the run behind each finding.
+outside the three corners are in `doc/crossings.md`, their misses on the pending list too. The
+review table in `doc/review.md` gives the run behind each finding.
 
 ## Set-up
 
@@ -114,10 +114,10 @@ The sign-off command, ngspice, Magic, netgen, KLayout, Yosys, Icarus Verilog, Op
     make logic      # chop_ctrl's reset test and self-checking bench in Icarus, on the RTL and the netlist
     make flow       # chop_ctrl through the kit's stock OpenROAD flow: slack at the slow and fast corners
     make synth      # chop_ctrl to the kit's hd cells (Yosys), written over cells/chop_ctrl.spice
-    make protocol   # the clamp-step protocol on the model (outside CI; recorded in docs/model.md)
+    make protocol   # the clamp-step protocol on the model (outside CI; recorded in doc/model.md)
 
-`make plots` redraws the datasheet's curves in `docs/img/`, `make layout-png` the layout's picture, and
-`make crossings` runs the crossings of `docs/crossings.md` (all outside CI). `make test` builds the GDS
+`make plots` redraws the datasheet's curves in `doc/img/`, `make layout-png` the layout's picture, and
+`make crossings` runs the crossings of `doc/crossings.md` (all outside CI). `make test` builds the GDS
 before sign-off; it is never committed.
 
 ## Sign-off
@@ -135,12 +135,12 @@ every part of the specification not built yet.
 
 ## Documents
 
-- `docs/datasheet.md`: the datasheet, with its curves.
-- `docs/review.md`: the review table, one line for each finding of the design reviews and the run that
+- `doc/datasheet.md`: the datasheet, with its curves.
+- `doc/review.md`: the review table, one line for each finding of the design reviews and the run that
   shows it.
-- `docs/design-notes.md`: each design failure met on the way, with its cause and fix.
-- `docs/crossings.md`: the blocks' shortest benches at the crossings of the specification's ranges.
-- `docs/ci-time.md`: seconds per chopper period at each corner and CI's time.
+- `doc/design-notes.md`: each design failure met on the way, with its cause and fix.
+- `doc/crossings.md`: the blocks' shortest benches at the crossings of the specification's ranges.
+- `doc/ci-time.md`: seconds per chopper period at each corner and CI's time.
 
 The reference design that set the targets: P. Weerakoon, F. Sigworth and E. Culurciello, "Integrated
 patch-clamp biosensor for high-density screening of cell conductance", Electronics Letters, 2008.

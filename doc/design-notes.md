@@ -908,7 +908,7 @@ klayout.db shapes from a few functions, with hand-written coordinates (all in nm
 - wires: met1 vertical (strips and stubs), met2 horizontal (zones of tracks beside each row), met3
   vertical (the spine on the cell's left: one trunk a net that leaves its band); every port is labelled
   on its trunk.
-- `make layout-png` draws docs/img/cfia_layout.png (layout/png.py, the kit's layer colours).
+- `make layout-png` draws doc/img/cfia_layout.png (layout/png.py, the kit's layer colours).
 
 ### The drawing
 Four bands from VSS (bottom) to VDD (top), as draw_cfia's description in layout/cfia.py gives them:
@@ -927,7 +927,7 @@ Four bands from VSS (bottom) to VDD (top), as draw_cfia's description in layout/
 
 The cell is 179.8 x 277.8 um, 49,951 um2 (the figure cfia.area_um2 of `signoff run signoff/cfia.toml`),
 against 0.03 mm2 estimated from the blocks before drawing: the bands are not compacted (the fold and CH2
-leave empty space beside them, picture in docs/img/cfia_layout.png). A planar-patch chip carries one such
+leave empty space beside them, picture in doc/img/cfia_layout.png). A planar-patch chip carries one such
 channel per electrode, so the area is worth taking back in a later drawing; no row of the specification
 limits it.
 

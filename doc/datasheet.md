@@ -105,7 +105,7 @@ slow_cold / fast_hot) against 2 ± 1 %. 179.8 × 277.8 µm (49,951 µm²), not c
 ## Curves
 
 All at tt from `make plots` (22 December 2026: the ac, noise, inl and model benches, and the step and
-offset benches with no mismatch, each at tt; then docs/plots.py), with the CFIA extracted and every other
+offset benches with no mismatch, each at tt; then doc/plots.py), with the CFIA extracted and every other
 block on its schematic, chop_ctrl's hd cells included; the spectrum is the model's.
 
 ![Transimpedance against frequency](img/transimpedance.png)
