@@ -16,8 +16,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (the channel's is the long one); each one's output is printed whole
+# when both have ended, and the target fails if either run exits non-zero.
 signoff: layout
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+	@mkdir -p build/ci; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
+	  cat build/ci/$$name.log; rc=$$(cat build/ci/$$name.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "== signoff run $$config exited $$rc"; status=1; }; done; exit $$status
 
 # The drawn cells' GDS (never committed); CI builds them before sign-off.
 layout: $(LAYOUTS:%=build/gds/%.gds)
