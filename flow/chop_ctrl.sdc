@@ -15,12 +15,13 @@ set_input_delay [expr {$clk_period * $io_pct}] -clock CLK_CHOP $inputs
 # driven by an ordinary buffer, clock included (no ideal edges at the ports)
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# drv_rst_n, drv_en and valid are registers' outputs: a fifth of the period for the wire and the far side.
-# drv_clk is CLK_CHOP through the clock gate, a clock at chopdrv and no data, so it has no output delay;
-# its lead over drv_en is the RTL's (drv_en moves a whole clock edge ahead of the first passed edge).
-set_output_delay [expr {$clk_period * $io_pct}] -clock CLK_CHOP [get_ports {drv_rst_n drv_en valid}]
-# chopdrv's inputs and the VALID pin's buffer: about 10 fF with their wires
-set_load 0.010 [all_outputs]
+# ph and valid are registers' outputs (ph straight from its flip-flop): a fifth of the period for the wire and
+# the far side. No clock leaves the block and none is generated in it: CLK_CHOP is the only clock.
+set_output_delay [expr {$clk_period * $io_pct}] -clock CLK_CHOP [get_ports {ph valid}]
+# PH: chopdrv's input inverter (about 2 fF) and the 10 fF wire estimate of cells/channel.spice; VALID: the
+# pin's buffer and its wire, about 10 fF
+set_load 0.012 [get_ports ph]
+set_load 0.010 [get_ports valid]
 
 # 5 % on every cell and net delay, early paths faster and late paths slower, at both corners
 set_timing_derate -early 0.95

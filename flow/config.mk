@@ -5,8 +5,7 @@ export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 export PLATFORM    = sky130hd
 export DESIGN_NAME = chop_ctrl
 
-# the RTL is SystemVerilog (logic, always_ff, casts): read by slang, which defines SYNTHESIS, so the kit's
-# integrated clock gate sky130_fd_sc_hd__dlclkp_1 is instantiated as written
+# the RTL is SystemVerilog (logic, always_ff, casts): read by slang
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/chop_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/chop_ctrl.sdc
@@ -25,10 +24,10 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # routing, so no hold buffer is needed.
 export HOLD_SLACK_MARGIN = 0.1
 
-# 56 cells from synthesis (16 flip-flops, the clock gate, 39 gates: 667 um^2); routed with port buffers,
-# the clock tree and taps, 985 um^2. A fixed 60 x 60 um die with a 49 x 49 um core on the unithd grid
-# (0.46 x 2.72 um) keeps that near 40 %, holds a met4 and a met5 stripe of the platform's grid (27 um pitch)
-# in the core, and leaves the 9 pins room on met2/met3.
+# 42 cells from synthesis (15 flip-flops, 27 gates: 551 um^2); routed with port buffers, the clock tree and
+# taps, 694 um^2. A fixed 60 x 60 um die with a 49 x 49 um core on the unithd grid (0.46 x 2.72 um) keeps
+# that near 30 %, holds a met4 and a met5 stripe of the platform's grid (27 um pitch) in the core, and leaves
+# the 7 pins room on met2/met3.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.40
 # below the platform's 0.60: the few cells spread over more of the core, for short routes and no congestion

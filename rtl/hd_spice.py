@@ -15,7 +15,7 @@ import sys
 TOP = "chop_ctrl"
 # The subcircuit's pins (the channel's contract), in order, with the RTL port each one is.
 PINS = [("CLK", "clk"), ("RST_N", "rst_n"), ("CHOP_EN", "chop_en"), ("TEST", "test"), ("TEST_B", "test_b"),
-        ("DRV_CLK", "drv_clk"), ("DRV_RST_N", "drv_rst_n"), ("DRV_EN", "drv_en"), ("VALID", "valid")]
+        ("PH", "ph"), ("VALID", "valid")]
 SUPPLY = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 PREFIX = "sky130_fd_sc_hd__"
 # outputs that may be left open: the tie cell's unused side

@@ -7,9 +7,9 @@ yosys -import
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 file mkdir build/synth
 
-# the integrated clock gate sky130_fd_sc_hd__dlclkp_1 is instantiated under SYNTHESIS: read it as a black box
+# the kit's cells as black boxes, so that the checks below know their pins' directions
 read_liberty -lib $lib
-read_slang -D SYNTHESIS rtl/chop_ctrl.sv --top chop_ctrl
+read_slang rtl/chop_ctrl.sv --top chop_ctrl
 hierarchy -check -top chop_ctrl
 synth -top chop_ctrl -flatten
 # flip-flops and gates from the kit; the same cells as the stock flow's sky130hd platform leaves out
@@ -17,7 +17,7 @@ synth -top chop_ctrl -flatten
 dfflibmap -liberty $lib -dont_use *probe* -dont_use *lpflow*
 abc -liberty $lib -dont_use *probe* -dont_use *lpflow*
 opt_clean -purge
-# constants (none are expected) would need a tie cell, not a net on a rail
+# constants (the reset synchroniser's first stage takes a 1) from a tie cell, not a net on a rail
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 # readable names for the SPICE and Verilog netlists, from the wires that each cell drives
 autoname

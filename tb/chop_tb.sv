@@ -1,34 +1,31 @@
 // chop_tb: self-checking Icarus bench of the chopper control logic around the model.
 //
-// chop_ctrl (rtl/chop_ctrl.sv) drives a behavioural stand-in for chopdrv's divider (it toggles on DRV_CLK's
-// rising edge and holds phase A while DRV_RST_N or DRV_EN is low, as chopdrv does), whose phase drives
-// clamp_model (model/clamp_model.sv) with the model cell and its nominal parameters, noise included.
-// CLK_CHOP runs at 200 kHz throughout. The bench drives resets at several points of a chopper period and
-// releases them just before, just after and between CLK_CHOP edges, CHOP_EN off and on, both static test
-// modes (TEST_B set before TEST rises and held until TEST has fallen), clamp steps of V_clamp and an
-// injected current, and checks:
+// chop_ctrl (rtl/chop_ctrl.sv) drives clamp_model (model/clamp_model.sv, the model cell, its nominal
+// parameters, noise included) with PH, the phase. CLK_CHOP runs at 200 kHz, at 50 % duty but for one
+// stretch at 45 % (its rising edges stay on the same grid). The bench drives resets at several points of
+// a PH period and releases them just before, just after and between CLK_CHOP edges, CHOP_EN off and on,
+// both static test modes (TEST_B set before TEST rises and held until TEST has fallen), clamp steps of
+// V_clamp and an injected current. The pins change 1 us after a clock edge, or asynchronously for RST_N's
+// fall. It checks:
 //   - no output of chop_ctrl is unknown (X or Z) from 1 ns after RST_N is first asserted (the registers
 //     start unknown, RST_N high, and are reset by its fall);
-//   - RST_N low: VALID and DRV_RST_N low and the divider in phase A within 10 ns;
-//   - every passed DRV_CLK edge finds DRV_EN and DRV_RST_N high, and high for at least 1 us;
-//   - chopping starts within 4 CLK_CHOP edges of reset release or of run (CHOP_EN high, TEST low), and no
-//     edge passes from the 6th edge after a stop or a test mode is set;
-//   - each stop of chopping (no passed edge for 1.5 clock periods) ends after an even number of passed
-//     edges from phase A (an odd number where "hold phase B" stops it), and the divider then holds A (TEST
-//     high with TEST_B low, or stop) or B (TEST and TEST_B high);
-//   - VALID rises exactly at the 2 N_VALID-th passed edge of running, counted from the first passed edge
-//     after reset release or run (N_VALID whole chopper periods: the phase-A half before that edge and
-//     N_VALID - 1/2 periods of edges), and stays high while running;
-//   - VALID is low from the 3rd CLK_CHOP edge after a stop or a test mode is set (two synchroniser stages
-//     and its register) and whenever chopping has stopped;
-//   - while VALID is high and the cell has settled, the reading, OUT - VMID averaged over 20 whole chopper
+//   - RST_N low: VALID low and PH in phase A within 10 ns;
+//   - PH moves only within 10 ns after a rising CLK_CHOP edge or RST_N's fall, and no level of PH lasts
+//     less than one clock period unless RST_N ends it (no runt, whatever the clock's duty);
+//   - PH and VALID 200 ns after every rising edge against the specification's modes, as an edge count:
+//     the mode that acts at an edge is the one that the pins showed at the edge two before (two
+//     synchroniser stages; RST_N low at any of the three edges acts as reset). Reset and stop and
+//     "hold phase A" put PH in A, "hold phase B" in B, running toggles it; VALID rises at the 2 N_VALID-th
+//     toggle of running (N_VALID whole periods of PH) and falls in any other mode;
+//   - while VALID is high and the cell has settled, the reading, OUT - VMID averaged over 20 whole PH
 //     periods, equals 25 MOhm x i_m (the model's membrane current over the same window) within 11 pA.
 //     The tolerance: the model's nominal noise (in_white 1.49e-27 A^2/Hz, 3.86 pA over 10 kHz) leaves
 //     sqrt(S/(2 x 200 us)) = 1.9 pA rms on a 200 us average, 9.7 pA at 5 sigma; the CFIA's offset
 //     (-5.8 uV at OUT) is 0.23 pA, the headstage's finite gain 3 ppm, the membrane's transient 5 ms after a
 //     80 mV step under 0.5 pA, and the ripple sums to nothing over whole periods. A phase held by mistake
 //     (the held gain, 1.9876 against 2.0000) moves a 15 nA reading by 93 pA.
-// Prints one line "FAIL ..." for each failed check and, last, "failures = N".
+// Each check fails at most once a mode segment. Prints one line "FAIL ..." for each failed check and,
+// last, "checks = N" and "failures = N".
 // Build: iverilog -g2012 -o chop_tb.vvp rtl/chop_ctrl.sv model/clamp_model.sv tb/chop_tb.sv
 
 `timescale 1ns / 1ps
@@ -36,16 +33,16 @@
 module chop_tb;
   localparam real    T_CLK   = 5000.0;  // CLK_CHOP period, ns (200 kHz)
   localparam integer N_VALID = 32;
-  localparam integer EDGES   = 2 * N_VALID;
+  localparam integer TOGGLES = 2 * N_VALID;
   localparam real    TZ      = 25e6;
   localparam real    TOL_A   = 11e-12;
 
-  // ---- pins, the logic, the divider, the model ----
+  // ---- pins, the logic, the model ----
   logic clk = 1'b0, rst_n = 1'b1, chop_en = 1'b1, test = 1'b0, test_b = 1'b0;
-  wire drv_clk, drv_rst_n, drv_en, valid;
+  wire ph, valid;
   real v_clamp = 0.5, i_src = 15e-9;
   real out, i_m;
-  logic div_b = 1'b0;   // chopdrv's divider: 0 = phase A
+  real t_high = T_CLK / 2;              // CLK_CHOP's high time; its rising edges stay on the 5 us grid
 
   // on the gate-level netlist (GATES defined) N_VALID is the synthesised one, the RTL's default 32
 `ifdef GATES
@@ -53,20 +50,25 @@ module chop_tb;
 `else
   chop_ctrl #(.N_VALID(N_VALID)) dut (
 `endif
-    .clk(clk), .rst_n(rst_n), .chop_en(chop_en), .test(test), .test_b(test_b),
-    .drv_clk(drv_clk), .drv_rst_n(drv_rst_n), .drv_en(drv_en), .valid(valid));
-
-  always @(posedge drv_clk or negedge drv_rst_n or negedge drv_en)
-    if (!drv_rst_n || !drv_en) div_b <= 1'b0;
-    else div_b <= ~div_b;
+    .clk(clk), .rst_n(rst_n), .chop_en(chop_en), .test(test), .test_b(test_b), .ph(ph), .valid(valid));
 
   clamp_model #(.CELL(1)) model (
-    .v_clamp(v_clamp), .i_src(i_src), .phase_b(div_b), .out(out), .i_m(i_m));
+    .v_clamp(v_clamp), .i_src(i_src), .phase_b(ph), .out(out), .i_m(i_m));
 
-  always #(T_CLK / 2) clk = ~clk;
+  // rising edges every T_CLK from T_CLK/2; each falls t_high after its rise (t_high read at the rise)
+  initial begin
+    #(T_CLK / 2);
+    forever begin
+      clk = 1'b1;
+      fork
+        #(t_high) clk = 1'b0;
+      join_none
+      #(T_CLK);
+    end
+  end
 
   // ---- failures ----
-  integer failures = 0;
+  integer failures = 0, checks = 0;
   task automatic fail(string what);
     failures = failures + 1;
     $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
@@ -80,158 +82,112 @@ module chop_tb;
     return ce ? M_RUN : M_STOP;
   endfunction
 
-  integer mode = M_RUN;
-  integer edges_since = 0;        // CLK_CHOP rising edges since the mode last changed
-  integer segment = 0;            // counts mode changes
   bit     armed = 1'b0;           // RST_N has been asserted once: the checks run
   bit     x_armed = 1'b0;         // and 1 ns has passed since: the unknown-output check runs
-  integer halt_phase = 0;         // the phase that the last stop or test mode holds (0 A, 1 B)
-  bit     halt_seen = 1'b0;       // a stop or test mode was set while the present burst ran
-
-  bit     burst_open = 1'b0;
-  integer burst_count = 0;        // passed edges in the present burst
-  logic   burst_p0 = 1'b0;        // the divider's phase before the burst's first edge
-  logic   div_mid = 1'b0;         // the divider at CLK_CHOP's last falling edge (stable mid-period)
-  realtime t_pass = 0;
-  integer run_count = 0;          // passed edges of running in this segment
-  bit     run_exact = 1'b0;       // this run segment began with chopping stopped: VALID's count is exact
-  // per-segment flags, so that a check fails once a segment
-  bit f_start, f_stopped, f_valid_low, f_valid_count, f_valid_held;
+  integer segment = 0;            // counts mode changes of the pins
+  bit     f_ph, f_valid, f_edge, f_runt;   // per-segment flags, so that a check fails once a segment
 
   task automatic set_pins(logic r, logic ce, logic t, logic tb);
-    integer m;
+    integer was;
+    was = mode_of(rst_n, chop_en, test, test_b);
     rst_n = r; chop_en = ce; test = t; test_b = tb;
-    m = mode_of(r, ce, t, tb);
-    if (m != mode) begin
-      mode = m;
-      edges_since = 0;
+    if (mode_of(r, ce, t, tb) != was) begin
       segment = segment + 1;
-      {f_start, f_stopped, f_valid_low, f_valid_count, f_valid_held} = '0;
-      if (m == M_STOP || m == M_HOLD_A) begin halt_phase = 0; halt_seen = 1'b1; end
-      if (m == M_HOLD_B) begin halt_phase = 1; halt_seen = 1'b1; end
-      run_count = 0;
-      run_exact = (m == M_RUN) && !burst_open;
+      {f_ph, f_valid, f_edge, f_runt} = '0;
     end
   endtask
 
   // ---- unknown outputs ----
-  bit x_seen [0:3];
-  always @(drv_clk or drv_rst_n or drv_en or valid or clk)
+  bit x_seen [0:1];
+  always @(ph or valid or clk)
     if (x_armed) begin
-      if ($isunknown(drv_clk)   && !x_seen[0]) begin x_seen[0] = 1; fail("DRV_CLK is unknown"); end
-      if ($isunknown(drv_rst_n) && !x_seen[1]) begin x_seen[1] = 1; fail("DRV_RST_N is unknown"); end
-      if ($isunknown(drv_en)    && !x_seen[2]) begin x_seen[2] = 1; fail("DRV_EN is unknown"); end
-      if ($isunknown(valid)     && !x_seen[3]) begin x_seen[3] = 1; fail("VALID is unknown"); end
+      if ($isunknown(ph)    && !x_seen[0]) begin x_seen[0] = 1; fail("PH is unknown"); end
+      if ($isunknown(valid) && !x_seen[1]) begin x_seen[1] = 1; fail("VALID is unknown"); end
     end
-
-  // ---- when DRV_EN and DRV_RST_N last moved ----
-  realtime t_en = 0, t_rst = 0;
-  always @(drv_en) t_en = $realtime;
-  always @(drv_rst_n) t_rst = $realtime;
 
   // ---- RST_N asserted: everything low at once ----
-  always @(negedge rst_n)
+  realtime t_rst_fall = -1e9;
+  always @(negedge rst_n) begin
+    t_rst_fall = $realtime;
     if (armed) begin
       #10;
+      checks = checks + 1;
       if (valid !== 1'b0) fail("VALID not low 10 ns after RST_N fell");
-      if (drv_rst_n !== 1'b0) fail("DRV_RST_N not low 10 ns after RST_N fell");
-      if (div_b !== 1'b0) fail("the divider not in phase A 10 ns after RST_N fell");
-    end
-
-  // ---- passed edges ----
-
-  always @(negedge clk) div_mid = div_b;
-
-  always @(posedge drv_clk) if (armed) begin
-    if (drv_en !== 1'b1 || drv_rst_n !== 1'b1 || $realtime - t_en < 1000 || $realtime - t_rst < 1000)
-      fail("a DRV_CLK edge passed with DRV_EN or DRV_RST_N low or released less than 1 us before");
-    if (!burst_open) begin
-      burst_open = 1'b1;
-      burst_count = 0;
-      burst_p0 = div_mid;
-      halt_seen = (mode == M_STOP || mode == M_HOLD_A || mode == M_HOLD_B);
-    end
-    burst_count = burst_count + 1;
-    t_pass = $realtime;
-    if (mode != M_RUN && mode != M_RESET && edges_since >= 6 && !f_stopped) begin
-      f_stopped = 1;
-      fail($sformatf("an edge passed %0d CLK_CHOP edges after a stop or test mode was set", edges_since));
-    end
-    if (mode == M_RUN) begin
-      run_count = run_count + 1;
-      fork
-        check_valid_count(segment, run_count);
-      join_none
+      if (ph !== 1'b0) fail("PH not in phase A 10 ns after RST_N fell");
     end
   end
 
-  // VALID 100 ns after a passed edge of running: low before the 2 N_VALID-th, high from it on
-  task automatic check_valid_count(integer seg, integer n);
-    #100;
-    if (seg != segment || !run_exact) return;
-    if (n < EDGES && valid === 1'b1 && !f_valid_count) begin
-      f_valid_count = 1;
-      fail($sformatf("VALID high at passed edge %0d of running, before edge %0d", n, EDGES));
+  // ---- PH moves only just after a rising clock edge or RST_N's fall; no runt ----
+  realtime t_clk_rise = -1e9, t_ph = 0;
+  always @(posedge clk) t_clk_rise = $realtime;
+  always @(ph) if (armed && !$isunknown(ph)) begin
+    checks = checks + 1;
+    if ($realtime - t_clk_rise > 10 && $realtime - t_rst_fall > 10 && !f_edge) begin
+      f_edge = 1;
+      fail($sformatf("PH moved %0.1f ns after the last rising CLK_CHOP edge, not at one", $realtime - t_clk_rise));
     end
-    if (n == EDGES && valid !== 1'b1 && !f_valid_count) begin
-      f_valid_count = 1;
-      fail($sformatf("VALID not high at passed edge %0d of running", EDGES));
+    if ($realtime - t_ph < T_CLK - 1 && $realtime - t_rst_fall > 10 && !f_runt) begin
+      f_runt = 1;
+      fail($sformatf("PH held a level for %0.1f ns, less than a clock period", $realtime - t_ph));
     end
-    if (n > EDGES && valid !== 1'b1 && !f_valid_held) begin
-      f_valid_held = 1;
-      fail($sformatf("VALID low at passed edge %0d of running", n));
-    end
-  endtask
+    t_ph = $realtime;
+  end
 
-  // ---- at each CLK_CHOP edge (200 ns after it): starts, stops, VALID low ----
+  // ---- the specification's modes as an edge count ----
+  // the pins sampled at the last two rising edges (index 1: the edge before the last)
+  integer mode_at [0:1] = '{M_RESET, M_RESET};
+  logic   rst_at  [0:1] = '{1'b0, 1'b0};
+  logic   exp_ph = 1'b0, exp_valid = 1'b0;
+  integer toggles = 0;            // toggles of running since running began
+
   always @(posedge clk) begin
-    edges_since = edges_since + 1;
+    integer acting;
+    // the mode that acts at this edge: the pins at the edge two before; RST_N low at any of three edges resets
+    acting = (!rst_n || !rst_at[0] || !rst_at[1]) ? M_RESET : mode_at[1];
+    case (acting)
+      M_RUN: begin
+        exp_ph = ~exp_ph;
+        toggles = toggles + 1;
+        if (toggles >= TOGGLES) exp_valid = 1'b1;
+      end
+      M_HOLD_B: begin exp_ph = 1'b1; toggles = 0; exp_valid = 1'b0; end
+      default:  begin exp_ph = 1'b0; toggles = 0; exp_valid = 1'b0; end
+    endcase
+    mode_at[1] = mode_at[0];
+    rst_at[1] = rst_at[0];
+    mode_at[0] = mode_of(rst_n, chop_en, test, test_b);
+    rst_at[0] = rst_n;
     #200;
     if (armed) begin
-      // chopping stopped: close the burst and judge where it stopped
-      if (burst_open && $realtime - t_pass > 1.5 * T_CLK) begin
-        burst_open = 1'b0;
-        if (mode == M_RESET) ;  // RST_N cut it: any phase, the divider was reset
-        else if (!halt_seen) fail("chopping stopped with no stop or test mode set");
-        else begin
-          if ((burst_p0 ^ burst_count[0]) != halt_phase[0])
-            fail($sformatf("chopping stopped after %0d passed edges from phase %s: it holds %s, not %s",
-                           burst_count, burst_p0 ? "B" : "A", (burst_p0 ^ burst_count[0]) ? "B" : "A",
-                           halt_phase ? "B" : "A"));
-          if (div_b !== halt_phase[0])
-            fail($sformatf("the divider holds phase %s after a stop that holds %s", div_b ? "B" : "A",
-                           halt_phase ? "B" : "A"));
-        end
+      checks = checks + 1;
+      if (ph !== exp_ph && !f_ph) begin
+        f_ph = 1;
+        fail($sformatf("PH is %b after a rising edge, the modes give %b (toggle %0d of running)", ph, exp_ph,
+                       toggles));
       end
-      // VALID low from the 3rd edge of a stop or test mode, and whenever chopping has stopped
-      if (valid === 1'b1 && !f_valid_low) begin
-        if (mode != M_RUN && edges_since >= 3) begin
-          f_valid_low = 1;
-          fail($sformatf("VALID high %0d CLK_CHOP edges into a stop or test mode", edges_since));
-        end else if (!burst_open && mode == M_RUN && edges_since > 4) begin
-          f_valid_low = 1;
-          fail("VALID high while chopping has stopped");
-        end
-      end
-      // chopping started within 4 edges of run
-      if (mode == M_RUN && edges_since == 5 && run_count == 0 && !f_start) begin
-        f_start = 1;
-        fail("chopping did not start within 4 CLK_CHOP edges of run or of reset release");
+      if (valid !== exp_valid && !f_valid) begin
+        f_valid = 1;
+        fail($sformatf("VALID is %b after a rising edge, the modes give %b (toggle %0d of running)", valid,
+                       exp_valid, toggles));
       end
     end
   end
+
+  // RST_N is asynchronous: the model's state follows it at once
+  always @(negedge rst_n) begin exp_ph = 1'b0; exp_valid = 1'b0; toggles = 0; end
 
   // ---- the reading against the known answer ----
   task automatic check_reading(string what);
     real int0, isum, reading, current;
     integer k;
+    checks = checks + 1;
     if (valid !== 1'b1) begin
       fail($sformatf("%s: VALID is low where the reading should be valid", what));
       return;
     end
     int0 = model.out_int;
     isum = 0.0;
-    for (k = 0; k < 200; k++) begin    // 20 chopper periods, i_m sampled every 1 us
+    for (k = 0; k < 200; k++) begin    // 20 PH periods, i_m sampled every 1 us
       #500;
       isum = isum + i_m;
       #500;
@@ -250,7 +206,6 @@ module chop_tb;
                current * 1e9, (reading / TZ - current) * 1e12);
   endtask
 
-  // wait for n rising CLK_CHOP edges
   // n CLK_CHOP rising edges, then 1 us: the pins never change in the time step of a clock edge, whose order
   // against the flops' sampling a zero-delay simulation leaves open (the RTL and the netlist took it apart)
   task automatic edges(integer n);
@@ -260,14 +215,15 @@ module chop_tb;
 
   // running: wait for VALID's count and a little more
   task automatic run_until_valid();
-    edges(EDGES + 12);
+    edges(TOGGLES + 12);
+    checks = checks + 1;
     if (valid !== 1'b1) fail("VALID still low 2 N_VALID + 12 edges after run");
   endtask
 
-  // a reset while running: RST_N falls delta ns after the divider entered phase B, is held 12 us, and is
-  // released at offset ns from a CLK_CHOP rising edge (negative: before it)
+  // a reset while running: RST_N falls delta ns after PH entered phase B, is held 12 us, and is released at
+  // offset ns from a CLK_CHOP rising edge (negative: before it)
   task automatic reset_at(real delta, real offset);
-    @(posedge div_b);
+    @(posedge ph);
     #(delta);
     set_pins(1'b0, chop_en, test, test_b);
     #(12000);
@@ -323,7 +279,7 @@ module chop_tb;
     run_until_valid();
     set_pins(1'b1, 1'b1, 1'b0, 1'b0);
     check_reading("-12 nA injected, after holding phase B");
-    // 5. resets at several points of a chopper period, released before, after and between edges
+    // 5. resets at several points of a PH period, released before, after and between edges
     reset_at(400, -2);
     run_until_valid();
     reset_at(2600, 2);
@@ -355,6 +311,17 @@ module chop_tb;
     edges(20);
     set_pins(1'b1, 1'b1, 1'b0, 1'b0);
     run_until_valid();
+    // 8. a 45 % clock: a stop and a start under it, and the reading
+    t_high = 0.45 * T_CLK;
+    edges(4);
+    set_pins(1'b1, 1'b0, 1'b0, 1'b0);
+    edges(9);
+    set_pins(1'b1, 1'b1, 1'b0, 1'b0);
+    run_until_valid();
+    check_reading("8 nA injected, 45 % clock");
+    t_high = T_CLK / 2;
+    edges(4);
+    $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -9,7 +9,7 @@ from measure import flow_figures
 CASE = os.path.join(os.path.dirname(__file__), "cases", "flow_slack.txt")
 CORNERS = ["slow", "fast"]
 ROUTE = {"detailedroute__route__drc_errors": 0, "detailedroute__antenna__violating__nets": 0}
-FINISH = {"finish__timing__setup__ws": 3997.05, "finish__timing__hold__ws": 0.205109}
+FINISH = {"finish__timing__setup__ws": 3997.92, "finish__timing__hold__ws": 0.206509}
 
 
 def case_text():
@@ -19,9 +19,9 @@ def case_text():
 
 def test_the_known_report_gives_each_corner_and_the_worst():
     found = flow_figures.parse_slack(case_text(), CORNERS)
-    assert found[("fast", "hold")] == (0.2051, "t_sync[1]$_DFF_PN0_/D")
-    assert flow_figures.worst(found, "setup") == (3997.0457, "slow", "drv_en")
-    assert flow_figures.worst(found, "hold") == (0.2051, "fast", "t_sync[1]$_DFF_PN0_/D")
+    assert found[("fast", "hold")] == (0.2065, "t_sync[1]$_DFF_PN0_/D")
+    assert flow_figures.worst(found, "setup") == (3997.9209, "slow", "valid")
+    assert flow_figures.worst(found, "hold") == (0.2065, "fast", "t_sync[1]$_DFF_PN0_/D")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -30,26 +30,26 @@ def test_the_worst_is_picked_whichever_corner_comes_first(order):
     lines = [line for line in case_text().splitlines() if not line.startswith("#")]
     swapped = [line.replace("slow", "@").replace("fast", "slow").replace("@", "fast") for line in lines]
     found = flow_figures.parse_slack("\n".join(lines[::order]), CORNERS)
-    assert flow_figures.worst(found, "hold")[:2] == (0.2051, "fast")
-    assert flow_figures.worst(found, "setup")[:2] == (3997.0457, "slow")
+    assert flow_figures.worst(found, "hold")[:2] == (0.2065, "fast")
+    assert flow_figures.worst(found, "setup")[:2] == (3997.9209, "slow")
     found = flow_figures.parse_slack("\n".join(swapped[::order]), CORNERS)
-    assert flow_figures.worst(found, "hold")[:2] == (0.2051, "slow")
-    assert flow_figures.worst(found, "setup")[:2] == (3997.0457, "fast")
+    assert flow_figures.worst(found, "hold")[:2] == (0.2065, "slow")
+    assert flow_figures.worst(found, "setup")[:2] == (3997.9209, "fast")
 
 
 def test_a_negative_slack_is_the_worst():
-    text = case_text().replace("slow hold 0.6770", "slow hold -0.0150")
+    text = case_text().replace("slow hold 0.6801", "slow hold -0.0150")
     assert flow_figures.worst(flow_figures.parse_slack(text, CORNERS), "hold")[:2] == (-0.015, "slow")
 
 
 @pytest.mark.parametrize("garble", [
-    ("3997.0457", "3997.O457"),                    # a letter in a number
-    ("fast hold 0.2051", "fast hold"),             # a field lost
-    ("fast hold 0.2051", "fast hold 1e+30"),       # no path timed (OpenSTA's INF)
-    ("fast hold 0.2051", "fast hld 0.2051"),       # an unknown check
-    ("fast hold 0.2051", "typical hold 0.2051"),   # a corner that was not asked for
-    ("slow setup 3997.0457 drv_en\n", ""),         # a corner's setup missing
-    ("fast hold 0.2051", "fast setup 0.2051"),     # given twice, hold missing
+    ("3997.9209", "3997.O457"),                    # a letter in a number
+    ("fast hold 0.2065", "fast hold"),             # a field lost
+    ("fast hold 0.2065", "fast hold 1e+30"),       # no path timed (OpenSTA's INF)
+    ("fast hold 0.2065", "fast hld 0.2065"),       # an unknown check
+    ("fast hold 0.2065", "typical hold 0.2065"),   # a corner that was not asked for
+    ("slow setup 3997.9209 valid\n", ""),         # a corner's setup missing
+    ("fast hold 0.2065", "fast setup 0.2065"),     # given twice, hold missing
 ])
 def test_a_garbled_report_fails(garble):
     with pytest.raises(ValueError):
@@ -90,13 +90,13 @@ def run_main(tmp_path, capsys, slack_text, route=ROUTE, finish=FINISH):
 def test_main_prints_the_three_figures(tmp_path, capsys):
     code, out = run_main(tmp_path, capsys, case_text())
     assert code == 0
-    assert out.splitlines() == ["setup_slack_ns = 3997.0457", "hold_slack_ns = 0.2051", "route_violations = 0"]
+    assert out.splitlines() == ["setup_slack_ns = 3997.9209", "hold_slack_ns = 0.2065", "route_violations = 0"]
 
 
 @pytest.mark.parametrize("change", [
-    {"slack_text": "slow setup 3997.0457 drv_en\n"},                               # a garbled report
+    {"slack_text": "slow setup 3997.9209 valid\n"},                               # a garbled report
     {"finish": dict(FINISH, **{"finish__timing__hold__ws": 0.105})},               # the flow disagrees
-    {"finish": {"finish__timing__setup__ws": 3997.05}},                            # its hold missing
+    {"finish": {"finish__timing__setup__ws": 3997.92}},                            # its hold missing
     {"route": "{\"detailedroute__route__drc_errors\": 0,"},                        # broken JSON
 ])
 def test_main_prints_no_figure_when_anything_is_unread(tmp_path, capsys, change):

@@ -1084,5 +1084,35 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
    Not mended: the first edge's shape against chopdrv's input stage and divider under this draw is the
    next thing to look at. The row stands in the pending list with this figure.
 
+### One divider: PH in chop_ctrl (the design review, RL-2)
+
+chop_ctrl now makes the phase itself: PH is a flip-flop (0 = phase A) that toggles at every rising CLK_CHOP
+edge while running and goes to the held phase at the next edge otherwise (A for a stop or "hold phase A",
+B for "hold phase B"); chopdrv has no state and only turns PH into the two switch sets. The clock gate,
+chopdrv's clock, EN and reset outputs, and the copy of chopdrv's divider are gone; the ports are
+CLK RST_N CHOP_EN TEST TEST_B PH VALID. VALID counts 2 x 32 toggles of PH while running (32 whole periods
+of PH, 64 clock periods). Synthesised by Yosys to 38 hd cells (15 flip-flops), 572 transistors; PH is the
+Q of its own dfrtp_1. A pin's change acts at the third rising edge after it (two synchroniser stages and
+the register): from RST_N's release with CHOP_EN high, PH first toggles at the 3rd edge and VALID rises
+at the 66th. Logic bench (bash tb/run_logic.sh): failures = 0, unknown_outputs = 0 on the RTL and the
+netlist (7410 checks each). The stock flow (bash flow/run.sh): worst setup slack 3997.92 ns (slow, at
+VALID), worst hold slack 0.2065 ns (fast, TEST's second synchroniser stage), no routing violation;
+42 cells from the flow's synthesis, 694 um^2 routed.
+
+8. **The self-checking bench's 45 % clock shifted its own edges.** The bench's clock first took its high
+   and low times from one variable, so the period in which the duty changed was 5.25 or 4.75 us long;
+   the runt check (no level of PH shorter than a clock period) failed on both the RTL and the netlist at
+   the change back to 50 %. Cause: the bench, not the logic. Fix: the rising edges are scheduled on a
+   fixed 5 us grid and each falling edge a high time after its rise.
+9. **Synthesis lost the cells' pin directions.** With the clock gate gone, the Liberty read as black
+   boxes looked unused and was dropped from rtl/synth.tcl; Yosys's final check then found PH and VALID
+   "used but with no driver" (it did not know that a dfrtp_1's Q is an output). Fix: the Liberty is read
+   as black boxes again, for the pins' directions.
+
+The planted fault tests/faults/valid_early.patch (VALID's compare at 2 N_VALID - 3) was remade for this
+RTL. On a patched copy, bash tb/run_logic.sh printed failures = 23: 11 on the RTL and 11 on the netlist
+(VALID high after toggle 62 of running, in every segment that ran to VALID) and the netlist's difference
+from cells/chop_ctrl.spice; unknown_outputs = 0.
+
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
