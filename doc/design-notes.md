@@ -1116,3 +1116,32 @@ from cells/chop_ctrl.spice; unknown_outputs = 0.
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
+
+## Simulation views, latches, the noise bench's operating point and power-up (the review of the landed logic)
+
+1. **Two views of one channel (RL-4).** cells/channel.spice holds `core` (every analog block, PH a port)
+   and `channel` (the core with chop_ctrl's hd cells). The offset, step, inl, noise, ac, stab, stepmem and
+   ocslope benches and the model bench's runs take the core through benches/rig.spice's `rig_core`, whose
+   PH comes from a source through 2 kOhm with 0.2 ns edges into 10 fF and toggles every 5 us from 5 us on:
+   chopping starts at once from the operating point. The clamp, power, powerup and interface benches take
+   the whole channel. Compared at tt with no mismatch, the CFIA as Magic's flat extraction (`signoff sim`
+   of scratch decks, 23 December 2026): the offset deck's res_pa -0.284 pA on the core (read 15-35 us)
+   against -0.381 pA on the whole channel (read 22-42 us, chopping from 12 us), a difference of 0.097 pA;
+   the clamp deck's transimpedance 25.002 MOhm on both (the same to five figures; dim_na 8.421 nA on both).
+2. **Latches resolved (RL-1).** Both configurations set trtol=1. chopdrv has no latch now (PH in, two
+   phase sets out), and every channel transient prints PA's duty over each window it reads (0.4996 at tt
+   while chopping: half a period less the 4 ns dead time); rows on the offset, step and inl benches hold
+   it between 0.49 and 0.51 in every sample.
+3. **The noise bench's operating point (RL-3).** On the core with PH held by the bench source, the
+   operating point that .noise computes for itself converges by Newton's method: the transfer it ran with
+   (onoise over inoise at 10 Hz) is 18.40 MOhm in both phases at fast_hot, where the whole channel's
+   .noise had given 8.2 kOhm to HS; irn_pa 4.903 pA there, the figure from before chop_ctrl (`signoff sim
+   signoff/clamp.toml noise --corner fast_hot`, flat extraction). No optran was needed. The transfer is
+   now printed for each phase and held to the transimpedance's band by rows noise_transfer_a/b.
+4. **Power-up (RL-7).** The datasheet's sequence is now RST_N low until the supply is final. With it the
+   powerup bench (whole channel, CLK_CHOP held) settles within 5 pA 125 us after RST_N's release on a 10 us
+   ramp (FEN 98 us after it) and 21 us after it on a 1 ms ramp, at tt; VALID comes no earlier than
+   32 PH periods after the release. Outside the sequence (RST_N high from the start, 1 ms ramp) the
+   reading is still 36 nA off its final value 320 us after the supply is final, with the electrode
+   1.15 V off V_clamp on the way (reported, row powerup_outside). A supply-good start for the ready timer
+   was not built.
