@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := cfia
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff layout layout-png typical plots crossings protocol clean synth netlist logic flow
+.PHONY: test pytest signoff layout pex layout-png typical plots crossings protocol clean synth netlist logic flow
 
 # The test command of the README (and of CI): measurement tests, then every configuration, whole.
 test: pytest signoff
@@ -16,7 +16,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: pex
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
 # The drawn cells' GDS (never committed); CI builds them before sign-off.
@@ -26,19 +26,36 @@ build/gds/%.gds: layout/cfia.py
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/cfia.py $* $@
 
+# The merged extraction that both configurations simulate (their cfia [[cell]]'s extracted): Magic's flat
+# extraction by signoff, with the configuration's [vars] pex emptied so that signoff extracts the GDS itself
+# and does not hand back this netlist, then layout/merge_fingers.py (parallel fingers as one instance of
+# m = mult = N). The merge refuses an extraction older than the GDS; neither is committed.
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract signoff/cfia.toml $* -D pex= -j 1
+
+build/pex/%.spice: build/extracted/%.spice build/gds/%.gds layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< build/gds/$*.gds $@
+
+# Magic's flat extraction stays beside the merged one (make removes an intermediate file otherwise): the
+# design notes compare the two.
+.SECONDARY: $(LAYOUTS:%=build/extracted/%.spice)
+
 # The layout's picture in docs/img (outside CI).
 layout-png: build/gds/cfia.gds
 	$(KLAYOUT_PYTHON) layout/png.py $< docs/img/cfia_layout.png 700
 
-# The channel's main job at typical: the model cell under two clamp levels, figures printed.
-typical:
+# The channel's main job at typical: the model cell under two clamp levels, figures printed. The channel
+# simulates the drawn CFIA's merged extraction, built first.
+typical: pex
 	$(SIGNOFF) sim signoff/clamp.toml clamp --corner tt
 
 # The datasheet's curves (outside CI): the ac, noise, step, inl, offset (no mismatch) and model benches at tt,
 # then docs/plots.py. A sim exits non-zero when a row misses its limit; the curves are drawn all the same.
 # The benches' old folders are removed first, so a sim that wrote nothing stops plots.py instead of leaving
 # it an older run.
-plots: layout
+plots: pex
 	$(PYTHON) -m pip install -q matplotlib
 	rm -rf build/signoff/clamp.sim.*
 	-$(SIGNOFF) sim signoff/clamp.toml ac noise inl model --corner tt -j 4
@@ -50,7 +67,7 @@ plots: layout
 # at the low supply, passives against transistors; each at both V_clamp ends). A sim exits non-zero when a
 # row misses; every corner is still run. "Crossings of the specification's ranges" records the table with this command.
 CROSSINGS := ss_cold_lo,ss_cold_hi,ff_hot_low_lo,ff_hot_low_hi,ff_rhigh_cold_lo,ff_rhigh_cold_hi,ss_rlow_hot_lo,ss_rlow_hot_hi
-crossings:
+crossings: pex
 	-$(SIGNOFF) sim crossings/crossings.toml hs hsrf cfia vmid startup chopdrv stab --corner $(CROSSINGS) -j 2
 
 # ---- The chopper control logic (rtl/chop_ctrl.sv) ----

@@ -1086,3 +1086,49 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
+
+## The merged extraction of the CFIA (the design review of the landed logic, RL-4)
+
+Both configurations simulate the drawn CFIA as the project's own extraction, `extracted =
+"build/pex/cfia.spice"` in their cfia [[cell]] (in signoff/cfia.toml through its [vars] entry pex).
+`make pex` builds it: the GDS (`make layout`), Magic's flat capacitance-only extraction by `signoff extract
+signoff/cfia.toml cfia -D pex=` (build/extracted/cfia.spice), then layout/merge_fingers.py, which writes each
+group of parallel fingers (same model, W, L, gate and bulk, the same two nets on drain and source in either
+order) as one instance with m = mult = N and the fingers' mean ad, as, pd and ps, read on the instance's
+own drain and source; every capacitor, resistor segment and tie is kept as Magic's extraction has it. The
+kit's mismatch is AGAUSS(0,1,1)/sqrt(l*w*mult) per instance, so the instance draws what its N fingers
+average to; Magic's own merge writes m alone and draws sqrt(N) too much. The merge refuses (exit 1, no
+netlist left behind) a GDS newer than the extraction it reads, a missing file, and any line it cannot read;
+tests/test_merge_fingers.py holds it to a small case. `make test`'s signoff step, `make typical`, `make
+plots` and `make crossings` build it first.
+
+Figures (23 December 2026):
+- `signoff run signoff/cfia.toml --only drc,lvs,pex`: drc, lvs and pex pass; pex reads the merged netlist
+  as a match of the schematic with 4833 fF of wiring, all of Magic's (653 capacitors kept).
+- The netlist: 465 MOSFET fingers in 55 instances (44 of them merged, 11 single: CH1's switches, the
+  IB diode and its copy, the shorted dummies of the sinks' rows), 58 resistor segments, 653 capacitors.
+- The cfia bench at tt, no mismatch (`signoff sim signoff/cfia.toml cfia --corner tt`, once as it stands
+  and once with `-D pex=`, which simulates Magic's flat extraction):
+
+  | figure | merged (m = mult = N) | flat (Magic, each finger) |
+  |---|---|---|
+  | gain_chop | 1.99998 | 1.99998 |
+  | gain_held | 1.98757 | 1.98757 |
+  | res_uv | -2.8842 uV | -2.8834 uV |
+  | inj_max_uv | 1.2775 uV/mV | 1.2791 uV/mV |
+  | ripple_mv | 11.422 | 11.421 |
+  | CPU, ngspice alone (the run's deck rerun under `time`) | 83.5 s | 292.7 s |
+  | CPU, the whole `signoff sim` | 92.2 s | 344.3 s |
+
+  The bench (cfia with outbuf and chopdrv on their schematics, seven 50 us transients and the held
+  points) runs in 0.29 of the flat extraction's time with the same figures to four or five digits.
+
+Failures met while building it:
+1. With `extracted` set, `signoff extract` hands back the project's own netlist rather than extracting the
+   GDS, so the merge would have read its own output. Fix: the path is the [vars] entry pex of
+   signoff/cfia.toml, and make's extraction step passes `-D pex=`, which leaves the cell no `extracted`.
+2. make removed build/extracted/cfia.spice as an intermediate file after the merge, so the flat netlist
+   was gone for any comparison, and the next `make pex` extracted again. Fix: `.SECONDARY` for it.
+3. The first cut of the merge read a MOSFET line with three nets as a kept subcircuit line (its model
+   was not the fifth word), so a garbled finger would have passed unmerged. Found by its test; fix: any
+   X line that names a kit MOSFET model is read as a finger, and must have four nets.
