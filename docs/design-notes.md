@@ -1132,3 +1132,61 @@ Failures met while building it:
 3. The first cut of the merge read a MOSFET line with three nets as a kept subcircuit line (its model
    was not the fifth word), so a garbled finger would have passed unmerged. Found by its test; fix: any
    X line that names a kit MOSFET model is read as a finger, and must have four nets.
+
+## The CFIA's gain against V_clamp (the design review of the landed logic, RL-6)
+
+The project row cfia_chopped_gain (2 +- 0.3 %) now runs at V_clamp 0.42 and 0.58 V at each corner (`at`
+in signoff/clamp.toml). On the merged extraction (`signoff sim signoff/clamp.toml cfia --corner C --at
+vclamp=0.42,0.58`, 23 December 2026), gain_chop at 0.42 / 0.58 V:
+
+| corner | 0.42 V | 0.58 V |
+|---|---|---|
+| tt | 1.9953 | 2.0045 |
+| slow_cold | 1.9989 | 2.0102 (miss) |
+| fast_hot | 1.9909 (miss) | 2.0016 |
+
+The cause (entry 20 of the fifth cut, above): Gm1's gates sit at V_clamp and Gm2's at its taps' common
+mode, 0.504 VMID, since the dividers' lower ends (XRlas8, XRlbs8) are on VSS; through the input devices'
+output conductance at L = 0.5 and the tails', Gm1/Gm2 follows V_clamp - 0.504 VMID. Over the six points
+above that difference runs from -0.079 V (fast_hot, 0.42 V) to +0.172 V (slow_cold, 0.58 V).
+
+**Attempt: the dividers' lower ends on a node that follows V_clamp (not taken).** With a lower end at V_L
+the taps' common mode is 0.504 VMID + 0.496 V_L and their difference is unchanged, so a resistive lower end
+can carry at most 0.496 of V_L into Gm2's common mode; making it equal V_clamp would need V_L = (V_clamp -
+0.504 VMID)/0.496, -0.16 V at fast_hot with 0.42 V, under ground. Two schematic variants in scratch copies
+of the project:
+- (a) XRlas8 and XRlbs8 ending on CS (the cell's V_clamp input) in place of VSS;
+- (b) the same node as an ideal unity copy of CS (a voltage-controlled source, a what-if only), to part the
+  tracking from the load that (a) puts on CS.
+
+Figures: the cfia bench at tt (`signoff sim signoff/clamp.toml cfia --schematic --corner tt --at
+vclamp=0.42,0.58`), and a scratch deck of the cfia bench's loop with phase A held (RST_N low), x swept
+over the INL row's full scale at the corner (+-0.25 V at tt, +-0.31 V at slow_cold, +-0.19 V at fast_hot:
+20 nA times R_f at its res corner), the largest deviation from the end-point line in % of full scale
+(inl_held) and the end-point slope (gain_held_fs). Its figures on the cells as they are agree with the
+channel's chopped INL row of the CI run of commit a16f7bc (slow_cold 0.034 / 0.139 %, fast_hot 0.130 /
+0.066 %) to 0.015 %.
+
+| schematic | gain_chop tt 0.42 / 0.58 | res_uv tt | inl_held slow_cold 0.42 / 0.58 | inl_held fast_hot 0.42 / 0.58 | inl_held tt 0.42 / 0.58 | gain_held_fs, lowest ... highest of the six points |
+|---|---|---|---|---|---|---|
+| as it is (lower ends on VSS) | 1.9911 / 2.0004 | -2.49 uV | 0.034 / 0.152 % | 0.139 / 0.051 % | 0.008 / 0.023 % | 1.9782 ... 1.9988 (1.04 %) |
+| (a) lower ends on CS | 1.9790 / 1.9835 | -309 / -207 uV | 0.279 / 0.904 % | 0.218 / 0.038 % | 0.030 / 0.014 % | 1.9633 ... 1.9755 (0.62 %) |
+| (b) on an ideal copy of CS | 1.9790 / 1.9835 | -2.40 uV | 0.280 / 0.906 % | 0.218 / 0.038 % | 0.030 / 0.015 % | 1.9632 ... 1.9755 (0.62 %) |
+
+What it shows:
+- The tracking works as far as it can: the change of gain_chop between the V_clamp ends at tt falls from
+  0.47 % to 0.23 %, and the held gain's spread over the six points from 1.04 % to 0.62 %, which is still
+  more than the row's 0.6 % window before any trim; the centre moves by -0.7 % (the taps sit higher) and
+  would need the divider trim redone.
+- (a) draws the dividers' current, 2-3 uA and moving with OUT, from the V_clamp sense input: through
+  the bench's 100 ohm it is a -0.2 to -0.3 mV offset (the systematic-offset row is +-25 uV), and in the
+  channel it would flow in VCLAMP_S, which is meant to carry none.
+- Both break the INL: at slow_cold with V_clamp 0.58 V Gm2's tap reaches 1.00 V (0.72 V as it is), and the
+  tail of M2a falls to a V_SD of 0.147 V at the sweep's end (0.417 V as it is; Gm1's, 0.253 V, is the one
+  that sets the present bow), so Gm2's tail now loses more current than Gm1's and the bow turns over:
+  0.91 % held against the row's 0.15 %; fast_hot at 0.42 V goes from 0.139 to 0.218 %. The slow_cold INL at
+  0.58 V (0.152 % held, 0.139 % chopped in CI) has no room for any rise of Gm2's common mode.
+So the layout is not changed and the row stays a listed miss at slow_cold (0.58 V) and fast_hot (0.42 V).
+Not tried: Gm2's taps held at V_clamp itself would need an active level shift (the lower ends would go
+under ground at fast_hot), and the slow_cold INL would still want more headroom for the tails; the input
+devices at L = 1 hold the gain but need that headroom too (entries 20 and 21).
