@@ -1117,6 +1117,110 @@ from cells/chop_ctrl.spice; unknown_outputs = 0.
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
 
+## The merged extraction of the CFIA (the design review of the landed logic, RL-4)
+
+Both configurations simulate the drawn CFIA as the project's own extraction, `extracted =
+"build/pex/cfia.spice"` in their cfia [[cell]] (in signoff/cfia.toml through its [vars] entry pex).
+`make pex` builds it: the GDS (`make layout`), Magic's flat capacitance-only extraction by `signoff extract
+signoff/cfia.toml cfia -D pex=` (build/extracted/cfia.spice), then layout/merge_fingers.py, which writes each
+group of parallel fingers (same model, W, L, gate and bulk, the same two nets on drain and source in either
+order) as one instance with m = mult = N and the fingers' mean ad, as, pd and ps, read on the instance's
+own drain and source; every capacitor, resistor segment and tie is kept as Magic's extraction has it. The
+kit's mismatch is AGAUSS(0,1,1)/sqrt(l*w*mult) per instance, so the instance draws what its N fingers
+average to; Magic's own merge writes m alone and draws sqrt(N) too much. The merge refuses (exit 1, no
+netlist left behind) a GDS newer than the extraction it reads, a missing file, and any line it cannot read;
+tests/test_merge_fingers.py holds it to a small case. `make test`'s signoff step, `make typical`, `make
+plots` and `make crossings` build it first.
+
+Figures (23 December 2026):
+- `signoff run signoff/cfia.toml --only drc,lvs,pex`: drc, lvs and pex pass; pex reads the merged netlist
+  as a match of the schematic with 4833 fF of wiring, all of Magic's (653 capacitors kept).
+- The netlist: 465 MOSFET fingers in 55 instances (44 of them merged, 11 single: CH1's switches, the
+  IB diode and its copy, the shorted dummies of the sinks' rows), 58 resistor segments, 653 capacitors.
+- The cfia bench at tt, no mismatch (`signoff sim signoff/cfia.toml cfia --corner tt`, once as it stands
+  and once with `-D pex=`, which simulates Magic's flat extraction):
+
+  | figure | merged (m = mult = N) | flat (Magic, each finger) |
+  |---|---|---|
+  | gain_chop | 1.99998 | 1.99998 |
+  | gain_held | 1.98757 | 1.98757 |
+  | res_uv | -2.8842 uV | -2.8834 uV |
+  | inj_max_uv | 1.2775 uV/mV | 1.2791 uV/mV |
+  | ripple_mv | 11.422 | 11.421 |
+  | CPU, ngspice alone (the run's deck rerun under `time`) | 83.5 s | 292.7 s |
+  | CPU, the whole `signoff sim` | 92.2 s | 344.3 s |
+
+  The bench (cfia with outbuf and chopdrv on their schematics, seven 50 us transients and the held
+  points) runs in 0.29 of the flat extraction's time with the same figures to four or five digits.
+
+Failures met while building it:
+1. With `extracted` set, `signoff extract` hands back the project's own netlist rather than extracting the
+   GDS, so the merge would have read its own output. Fix: the path is the [vars] entry pex of
+   signoff/cfia.toml, and make's extraction step passes `-D pex=`, which leaves the cell no `extracted`.
+2. make removed build/extracted/cfia.spice as an intermediate file after the merge, so the flat netlist
+   was gone for any comparison, and the next `make pex` extracted again. Fix: `.SECONDARY` for it.
+3. The first cut of the merge read a MOSFET line with three nets as a kept subcircuit line (its model
+   was not the fifth word), so a garbled finger would have passed unmerged. Found by its test; fix: any
+   X line that names a kit MOSFET model is read as a finger, and must have four nets.
+
+## The CFIA's gain against V_clamp (the design review of the landed logic, RL-6)
+
+The project row cfia_chopped_gain (2 +- 0.3 %) now runs at V_clamp 0.42 and 0.58 V at each corner (`at`
+in signoff/clamp.toml). On the merged extraction (`signoff sim signoff/clamp.toml cfia --corner C --at
+vclamp=0.42,0.58`, 23 December 2026), gain_chop at 0.42 / 0.58 V:
+
+| corner | 0.42 V | 0.58 V |
+|---|---|---|
+| tt | 1.9953 | 2.0045 |
+| slow_cold | 1.9989 | 2.0102 (miss) |
+| fast_hot | 1.9909 (miss) | 2.0016 |
+
+The cause (entry 20 of the fifth cut, above): Gm1's gates sit at V_clamp and Gm2's at its taps' common
+mode, 0.504 VMID, since the dividers' lower ends (XRlas8, XRlbs8) are on VSS; through the input devices'
+output conductance at L = 0.5 and the tails', Gm1/Gm2 follows V_clamp - 0.504 VMID. Over the six points
+above that difference runs from -0.079 V (fast_hot, 0.42 V) to +0.172 V (slow_cold, 0.58 V).
+
+**Attempt: the dividers' lower ends on a node that follows V_clamp (not taken).** With a lower end at V_L
+the taps' common mode is 0.504 VMID + 0.496 V_L and their difference is unchanged, so a resistive lower end
+can carry at most 0.496 of V_L into Gm2's common mode; making it equal V_clamp would need V_L = (V_clamp -
+0.504 VMID)/0.496, -0.16 V at fast_hot with 0.42 V, under ground. Two schematic variants in scratch copies
+of the project:
+- (a) XRlas8 and XRlbs8 ending on CS (the cell's V_clamp input) in place of VSS;
+- (b) the same node as an ideal unity copy of CS (a voltage-controlled source, a what-if only), to part the
+  tracking from the load that (a) puts on CS.
+
+Figures: the cfia bench at tt (`signoff sim signoff/clamp.toml cfia --schematic --corner tt --at
+vclamp=0.42,0.58`), and a scratch deck of the cfia bench's loop with phase A held (RST_N low), x swept
+over the INL row's full scale at the corner (+-0.25 V at tt, +-0.31 V at slow_cold, +-0.19 V at fast_hot:
+20 nA times R_f at its res corner), the largest deviation from the end-point line in % of full scale
+(inl_held) and the end-point slope (gain_held_fs). Its figures on the cells as they are agree with the
+channel's chopped INL row of the CI run of commit a16f7bc (slow_cold 0.034 / 0.139 %, fast_hot 0.130 /
+0.066 %) to 0.015 %.
+
+| schematic | gain_chop tt 0.42 / 0.58 | res_uv tt | inl_held slow_cold 0.42 / 0.58 | inl_held fast_hot 0.42 / 0.58 | inl_held tt 0.42 / 0.58 | gain_held_fs, lowest ... highest of the six points |
+|---|---|---|---|---|---|---|
+| as it is (lower ends on VSS) | 1.9911 / 2.0004 | -2.49 uV | 0.034 / 0.152 % | 0.139 / 0.051 % | 0.008 / 0.023 % | 1.9782 ... 1.9988 (1.04 %) |
+| (a) lower ends on CS | 1.9790 / 1.9835 | -309 / -207 uV | 0.279 / 0.904 % | 0.218 / 0.038 % | 0.030 / 0.014 % | 1.9633 ... 1.9755 (0.62 %) |
+| (b) on an ideal copy of CS | 1.9790 / 1.9835 | -2.40 uV | 0.280 / 0.906 % | 0.218 / 0.038 % | 0.030 / 0.015 % | 1.9632 ... 1.9755 (0.62 %) |
+
+What it shows:
+- The tracking works as far as it can: the change of gain_chop between the V_clamp ends at tt falls from
+  0.47 % to 0.23 %, and the held gain's spread over the six points from 1.04 % to 0.62 %, which is still
+  more than the row's 0.6 % window before any trim; the centre moves by -0.7 % (the taps sit higher) and
+  would need the divider trim redone.
+- (a) draws the dividers' current, 2-3 uA and moving with OUT, from the V_clamp sense input: through
+  the bench's 100 ohm it is a -0.2 to -0.3 mV offset (the systematic-offset row is +-25 uV), and in the
+  channel it would flow in VCLAMP_S, which is meant to carry none.
+- Both break the INL: at slow_cold with V_clamp 0.58 V Gm2's tap reaches 1.00 V (0.72 V as it is), and the
+  tail of M2a falls to a V_SD of 0.147 V at the sweep's end (0.417 V as it is; Gm1's, 0.253 V, is the one
+  that sets the present bow), so Gm2's tail now loses more current than Gm1's and the bow turns over:
+  0.91 % held against the row's 0.15 %; fast_hot at 0.42 V goes from 0.139 to 0.218 %. The slow_cold INL at
+  0.58 V (0.152 % held, 0.139 % chopped in CI) has no room for any rise of Gm2's common mode.
+So the layout is not changed and the row stays a listed miss at slow_cold (0.58 V) and fast_hot (0.42 V).
+Not tried: Gm2's taps held at V_clamp itself would need an active level shift (the lower ends would go
+under ground at fast_hot), and the slow_cold INL would still want more headroom for the tails; the input
+devices at L = 1 hold the gain but need that headroom too (entries 20 and 21).
+
 ## Simulation views, latches, the noise bench's operating point and power-up (the review of the landed logic)
 
 1. **Two views of one channel (RL-4).** cells/channel.spice holds `core` (every analog block, PH a port)
