@@ -18,7 +18,7 @@ Prints, as 'name = number':
   rf_noise_ratio      R_f alone, its noise restored: measured noise current over sqrt(4kT/R_f)
   rf_kit_noise_ratio  the same for the kit's res_xhigh_po alone (ngspice drops its body's noise)
   share_BLOCK_pa      each block's share of irn_pa in the worse phase (root sum of squares of its devices'
-                      chopped-estimate shares; BLOCK is the instance under the channel's core without its
+                      chopped-estimate shares; BLOCK is the instance under the core's loops without its
                       leading x, rf for R_f's restored noise, bench for the bench's own sources)
 Exits non-zero, printing no figure, when a file or line it needs is missing or garbled.
 """
@@ -131,11 +131,12 @@ def shares(columns, chopped, kept, fchop, fold=FOLD, top=12):
 
 
 def block_of(device):
-    """The channel block that a device belongs to: the instance under the channel's core (xcore.xcfia ->
-    cfia); R_f's restored noise resistor (rnz) is rf; anything else is the bench's own."""
+    """The channel block that a device belongs to: the instance under the analog core's loops (xloops.xcfia ->
+    cfia, in either view of the channel); R_f's restored noise resistor (rnz) is rf; anything else is the
+    bench's own."""
     if device in ("rnz", "r.rnz"):
         return "rf"
-    found = re.search(r"\.xcore\.x([^.]+)\.", device)
+    found = re.search(r"\.xloops\.x([^.]+)\.", device)
     return found.group(1) if found else "bench"
 
 

@@ -139,12 +139,12 @@ def test_block_shares_add_their_devices_in_power_and_keep_blocks_apart():
     zero = [0.0 for _ in FREQ]
     columns = {
         "frequency": FREQ,
-        "onoise.m.xr.xch.xcore.xcfia.xm1a.msky130_fd_pr__pfet_01v8_lvt": [a * gain for _ in FREQ],
-        "onoise.m.xr.xch.xcore.xcfia.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf": zero,
-        "onoise.m.xr.xch.xcore.xcfia.xmsa.msky130_fd_pr__nfet_01v8": [b * gain for _ in FREQ],
-        "onoise.m.xr.xch.xcore.xcfia.xmsa.msky130_fd_pr__nfet_01v8.1overf": zero,
-        "onoise.m.xr.xch.xcore.xhs.xm1.msky130_fd_pr__pfet_01v8_lvt": [c * gain for _ in FREQ],
-        "onoise.m.xr.xch.xcore.xhs.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf": zero,
+        "onoise.m.xr.xch.xloops.xcfia.xm1a.msky130_fd_pr__pfet_01v8_lvt": [a * gain for _ in FREQ],
+        "onoise.m.xr.xch.xloops.xcfia.xm1a.msky130_fd_pr__pfet_01v8_lvt.1overf": zero,
+        "onoise.m.xr.xch.xloops.xcfia.xmsa.msky130_fd_pr__nfet_01v8": [b * gain for _ in FREQ],
+        "onoise.m.xr.xch.xloops.xcfia.xmsa.msky130_fd_pr__nfet_01v8.1overf": zero,
+        "onoise.m.xr.xch.xloops.xhs.xm1.msky130_fd_pr__pfet_01v8_lvt": [c * gain for _ in FREQ],
+        "onoise.m.xr.xch.xloops.xhs.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf": zero,
         "onoise_rnz": [r * gain for _ in FREQ],
         "onoise_rnz_1overf": zero,
     }
@@ -160,8 +160,8 @@ def test_block_shares_add_their_devices_in_power_and_keep_blocks_apart():
 
 
 def test_block_of_names_the_instance_under_the_core():
-    assert chopped_noise.block_of("m.xr.xch.xcore.xbias.xm1.msky130_fd_pr__nfet_01v8") == "bias"
-    assert chopped_noise.block_of("r.xr.xch.xcore.xhs.xrs1.rbody") == "hs"
+    assert chopped_noise.block_of("m.xr.xch.xloops.xbias.xm1.msky130_fd_pr__nfet_01v8") == "bias"
+    assert chopped_noise.block_of("r.xr.xch.xloops.xhs.xrs1.rbody") == "hs"
     assert chopped_noise.block_of("rnz") == "rf"
     assert chopped_noise.block_of("r.xr.rcl") == "bench"
 
