@@ -10,6 +10,8 @@ figure. Used by measure/model_bench.py.
   window_mean    the mean of a sampled waveform over a window (a whole chopper period)
   crossings      the times where a waveform crosses a level, rising or falling
   exp_fit        y = y_end + step * exp(-(t - t0)/tau): the ripple's step and recovery
+  odd_step       exp_fit on the swaps' odd part, with no step where its tau search ends at a bound
+  gain_line      G(V) = g0 + slope (V - v0) through the chopped gains at two V_clamp levels
   swap_ripple    OUT - VMID after the swaps: the part that changes sign between A -> B and B -> A, and
                  the part that both share
   noise_fit      white + 1/f, S(f) = W + K/f, from a density over the band
@@ -20,6 +22,11 @@ import math
 
 class FitError(ValueError):
     """The input of a fit is missing, garbled, or not of the form that the fit assumes."""
+
+
+class TauAtBound(FitError):
+    """exp_fit's best time constant lies at an end of its search range: the data hold no decay of that
+    range (a FitError like any other, for callers that do not tell it apart)."""
 
 
 def _finite(values, what):
@@ -191,7 +198,7 @@ def _exp_sse(t, y, t0, tau):
 def exp_fit(t, y, t0, tau_min, tau_max):
     """(y_end, step, tau) of y = y_end + step * exp(-(t - t0)/tau), least squares, tau searched on a log
     scale between tau_min and tau_max (golden section; y_end and step solved exactly for each tau).
-    A best tau at either end of the search is not a time constant of the data, and fails."""
+    A best tau at either end of the search is not a time constant of the data, and fails (TauAtBound)."""
     t, y = _finite(t, "time"), _finite(y, "y")
     if len(t) != len(y) or len(t) < 5:
         raise FitError("an exponential fit needs at least five points and as many times as values")
@@ -212,7 +219,7 @@ def exp_fit(t, y, t0, tau_min, tau_max):
     costs = [cost(g) for g in grid]
     best = min(range(len(grid)), key=costs.__getitem__)
     if best in (0, len(grid) - 1):
-        raise FitError(f"the best tau lies at the end of its search range ({math.exp(grid[best]):g} s)")
+        raise TauAtBound(f"the best tau lies at the end of its search range ({math.exp(grid[best]):g} s)")
     a, b = grid[best - 1], grid[best + 1]
     ratio = (math.sqrt(5) - 1) / 2
     c, d = b - ratio * (b - a), a + ratio * (b - a)
@@ -266,6 +273,28 @@ def swap_ripple(t, y, swap_ab, swap_ba, skip, length, points=200, tau_min=None, 
     _, step, tau = exp_fit(grid, odd, 0.0, low, high)
     _, dip, dip_tau = exp_fit(grid, even, 0.0, low, high)
     return step, tau, dip, dip_tau
+
+
+def odd_step(t, odd, tau_min, tau_max):
+    """(step, tau, fitted) of the swaps' odd part (swap_parts), fitted as odd_end + step * exp(-u/tau).
+    Where the tau search ends at a bound (TauAtBound: the part has no decay to fit, it is within the
+    waveform's resolution of nothing) the step is 0, tau is tau_min and fitted is False. Any other FitError
+    (a missing, garbled or flat input) is raised: only a fit that ran and found no decay gives no step."""
+    try:
+        _, step, tau = exp_fit(t, odd, 0.0, tau_min, tau_max)
+    except TauAtBound:
+        return 0.0, tau_min, False
+    return step, tau, True
+
+
+def gain_line(v_lo, g_lo, v_hi, g_hi):
+    """(g0, slope, v0) of the straight line through two gains measured at two V_clamp levels,
+    G(V) = g0 + slope * (V - v0), v0 the levels' middle (g0 the two gains' mean)."""
+    v_lo, g_lo, v_hi, g_hi = _finite([v_lo, g_lo, v_hi, g_hi], "the gains and their levels")
+    if v_hi == v_lo:
+        raise FitError(f"both gains are at V_clamp {v_lo:g} V: no slope")
+    slope = (g_hi - g_lo) / (v_hi - v_lo)
+    return (g_lo + g_hi) / 2, slope, (v_lo + v_hi) / 2
 
 
 def noise_fit(freq, density, band=(1.0, 1e4), low=(1.0, 10.0)):

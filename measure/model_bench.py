@@ -1,24 +1,33 @@
 """The command bench "model": the real-number model's parameters from block simulations at one corner, the
-model run on them, and the model against the whole channel on transistors (the architecture, Model).
+model run on them, and the model against the analog core on transistors (the architecture, Model).
 
 signoff runs it once for each corner in $SIGNOFF_DIR, with $SIGNOFF_HEADER (the corner's models, temperature
 and params) and $SIGNOFF_NETLIST (the blocks named in the bench's cell list, the CFIA extracted). Every deck
-includes both; nothing is shared with another bench and nothing is cached:
+includes both; nothing is shared with another bench and nothing is cached. Every run that chops takes PH
+from a bench source (the architecture, "Phase generation and simulation views"); chop_ctrl is not simulated.
+The steps, in order:
   hsrf     benches/hsrf.sp's text: R_f at the corner, its temperature coefficient restored      -> rf_ohm
   hsloop   benches/model/hsloop.sp: hs_opamp open (A0) and in its loop with hs_rf, the 20 pF
            electrode: the closed loop's pole pair, fitted to HS/I_M (R_f over the pair alone),
            and the headstage offset                                                      -> hs_a0, hs_f0_hz, hs_q, hs_vos_v
-  cfia     benches/model/cfia.sp: held-phase .dc sweeps (gains in A and B; a2, a3 of their mean,
-           the chopped transfer), the closed loop's -3 dB, the chopped gain and residual offset,
+  cfia     benches/model/cfia.sp, chopdrv's PH from a source: held-phase .dc sweeps (gains in A and B; a2, a3
+           of their mean), the closed loop's -3 dB, the chopped gain at V_clamp 0.42 and 0.58 V (the line
+           G(V_clamp) = cfia_g + cfia_g_slope (V_clamp - cfia_vcl0_v) through them), the residual offset,
            the swap's step and dip, each with its recovery                                 -> cfia_*, rip_*
+  channel  benches/model/channel.sp: the analog core on transistors (rig_core, PH from a source), two clamp
+           levels with the model cell: tz_mohm and each level's reading, compared with only; no parameter
+           comes from it
+  tb_clamp model/tb_clamp.sv in Icarus, noise off: the same case on the model
   noise    benches/noise.sp's text: the held-phase spectra, the chopped blocks' 1/f moved to the
            chopper frequency by measure/chopped_noise.py's functions, fitted as white + 1/f       -> in_white_a2hz, in_flicker_a2
-  channel  benches/clamp.sp's text: the whole channel on transistors, two clamp levels with the
-           model cell: tz_mohm, compared with only; no parameter comes from it
-Then it writes the parameter file (params.txt), runs model/tb_clamp.sv and model/tb_sfdr.sv in Icarus and
-prints, as 'name = number': sfdr_db (measure/spectrum.py on the model's record), tz_model_mohm, tz_chan_mohm,
-tz_err_pct = 100 |tz_model - tz_chan| / tz_chan (its sign in tz_err_signed_pct), and every parameter (model_NAME). It exits non-zero, with a
-message, when a simulation fails or a figure it needs is missing or garbled.
+  tb_sfdr  model/tb_sfdr.sv in Icarus on all the parameters, and measure/spectrum.py on its record
+It prints, as 'name = number': sfdr_db, tz_model_mohm, tz_chan_mohm, tz_err_pct = 100 |tz_model - tz_chan| /
+tz_chan (its sign in tz_err_signed_pct), read_lo_err_pct and read_hi_err_pct (the model's reading at each
+clamp level against the channel's, in %), and every parameter (model_NAME, the gain's slope as
+model_cfia_g_slope in 1/V). Every figure made is printed also when a later step fails; the bench then
+exits non-zero with a message: when a simulation fails, a figure it needs is missing or garbled, a phase
+sequence is broken (PA's duty over a read window) or an operating point is wrong (I_M's known change,
+the held phases). Each step's CPU seconds (its simulators' and this script's) go to stderr.
 C_f is the cell's: cap_mim_m3_1 of cells/hs_rf.spice, read from the netlist (its .ac pole would be R_f's
 segment capacitance too, which the pole pair of the loop carries).
 rip_sq_v is 0: these runs have no mismatch (the mismatch ripple is the offset bench's ripple_mv, reported).
@@ -26,6 +35,7 @@ rip_sq_v is 0: these runs have no mismatch (the mismatch ripple is the offset be
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -119,12 +129,23 @@ def headstage(workdir, rf, cf):
             "hs_vos_v": need(figures, "hs_vos_v", "hsloop")}
 
 
+def duty_ok(figures, names, deckname):
+    """PA's share of each read window, 0.5 for an unbroken phase sequence (the architecture: every figure of a
+    chopped run comes with it); a phase stuck or a swap missed moves it by a quarter or more."""
+    for name in names:
+        duty = need(figures, name, deckname)
+        if abs(duty - 0.5) > 0.01:
+            raise BenchError(f"{deckname}: PA is high for {duty:.4g} of a read window ({name}), not half: "
+                             "a broken phase sequence")
+
+
 def cfia(workdir):
     folder, figures = run("cfia", read_file(os.path.join(ROOT, "benches/model/cfia.sp")), workdir)
     if need(figures, "pa_in_a", "cfia") < 0.5 * float(os.environ["SIGNOFF_VDD"]):
         raise BenchError("cfia: phase A was not held in the phase-A sweep")
     if need(figures, "pb_in_b", "cfia") < 0.5 * float(os.environ["SIGNOFF_VDD"]):
         raise BenchError("cfia: phase B was not held in the phase-B sweep")
+    duty_ok(figures, ["pa_duty_mlo", "pa_duty_plo", "pa_duty_mhi", "pa_duty_phi", "pa_duty_0"], "cfia")
     a = fits.read_table(os.path.join(folder, "dc_a.txt"), ["v-sweep", "xi", "y"])
     b = fits.read_table(os.path.join(folder, "dc_b.txt"), ["v-sweep", "xi", "y"])
     ca = fits.polyfit(a["xi"], a["y"], 3)
@@ -141,29 +162,46 @@ def cfia(workdir):
             break
     if fu is None:
         raise BenchError("cfia: the closed loop does not fall 3 dB within the .ac")
+    # the chopped gain at the two ends of V_clamp's range: the line G(V) = G0 + slope (V - V0) (RL-6)
+    g0, slope, v0 = fits.gain_line(need(figures, "cfia_vcl_lo", "cfia"), need(figures, "cfia_g_lo", "cfia"),
+                                   need(figures, "cfia_vcl_hi", "cfia"), need(figures, "cfia_g_hi", "cfia"))
     wave = fits.read_table(os.path.join(folder, "chop0.txt"), ["time", "d", "pav"])
     half = 0.5 * float(os.environ["SIGNOFF_VDD"])
-    ab = [t for t in fits.crossings(wave["time"], wave["pav"], half, rising=False) if t > 20e-6]
-    ba = [t for t in fits.crossings(wave["time"], wave["pav"], half, rising=True) if t > 20e-6]
+    # the first swap each way in the waveform (the deck writes it from 5 us: B -> A at 6 us, A -> B at 11 us)
+    ab = fits.crossings(wave["time"], wave["pav"], half, rising=False)
+    ba = fits.crossings(wave["time"], wave["pav"], half, rising=True)
     if not ab or not ba:
-        raise BenchError("cfia: no swap of the phases after 20 us")
+        raise BenchError("cfia: the waveform does not hold a swap each way")
     # after the dead time's spike (10 ns), over 2 us: the swap's odd part (the model's step, opposite at the
     # two swaps) and the part common to both (a dip of a few mV recovering within tens of ns)
     grid, odd, even = fits.swap_parts(wave["time"], wave["d"], ab[0], ba[0], 10e-9, 2e-6, points=1000)
     _, dip, dip_tau = fits.exp_fit(grid, even, 0.0, 1e-9, 10e-6)
-    odd_max = max(abs(v) for v in odd)
-    try:
-        _, step, tau = fits.exp_fit(grid, odd, 0.0, 1e-9, 10e-6)
-        fitted = 1
-    except fits.FitError:
-        # no decay to fit (the search ends at a bound): the odd part is within the waveform's resolution of
-        # nothing (at slow_cold under 0.1 mV, no trend); the model takes no step there, and its size is printed
-        step, tau, fitted = 0.0, 1e-9, 0
-    extra = {"rip_step_fitted": fitted, "rip_odd_max_v": odd_max}
-    return {"cfia_g": need(figures, "cfia_g", "cfia"), "cfia_ga": ca[1], "cfia_gb": cb[1],
+    # where the odd part's tau search ends at a bound (no decay: at slow_cold under 0.1 mV, no trend) the
+    # model takes no step there and its size is printed; any other failure of the fit stops the bench
+    step, tau, fitted = fits.odd_step(grid, odd, 1e-9, 10e-6)
+    extra = {"rip_step_fitted": int(fitted), "rip_odd_max_v": max(abs(v) for v in odd),
+             "cfia_g_lo": figures["cfia_g_lo"], "cfia_g_hi": figures["cfia_g_hi"]}
+    return {"cfia_g": g0, "cfia_g_slope": slope, "cfia_vcl0_v": v0, "cfia_ga": ca[1], "cfia_gb": cb[1],
             "cfia_a2": mean[2], "cfia_a3": mean[3], "cfia_vos_v": need(figures, "cfia_vos_v", "cfia"),
             "cfia_fu_hz": fu, "rip_step_v": step, "rip_tau_s": tau, "rip_dip_v": dip, "rip_dip_tau_s": dip_tau,
             "rip_sq_v": 0.0}, extra
+
+
+def gain_at(params, v_clamp):
+    """The model's chopped gain at a V_clamp: G = cfia_g + cfia_g_slope (V_clamp - cfia_vcl0_v)."""
+    return params["cfia_g"] + params["cfia_g_slope"] * (v_clamp - params["cfia_vcl0_v"])
+
+
+def channel(workdir):
+    """The analog core on transistors at the two clamp levels with the model cell (benches/model/channel.sp):
+    its transimpedance and readings, from an unbroken phase sequence and the known change of I_M."""
+    _, figures = run("channel", read_file(os.path.join(ROOT, "benches/model/channel.sp")), workdir)
+    duty_ok(figures, ["pa_duty_lo", "pa_duty_hi"], "channel")
+    dim = need(figures, "dim_na", "channel")
+    if abs(dim / (0.16 / 19e6 * 1e9) - 1) > 0.01:
+        raise BenchError(f"channel: I_M changed by {dim:.5g} nA between the clamp levels, not 0.16 V / 19 MOhm "
+                         "= 8.421 nA: a wrong operating point")
+    return {name: need(figures, name, "channel") for name in ("tz_mohm", "read_lo_v", "read_hi_v", "dim_na")}
 
 
 def noise(workdir, tz_expected):
@@ -202,73 +240,109 @@ def noise(workdir, tz_expected):
     return {"in_white_a2hz": white, "in_flicker_a2": max(flicker, 0.0)}, best[0], usable
 
 
-def model(workdir, params):
+def write_params(workdir, params):
     path = os.path.join(workdir, "params.txt")
     with open(path, "w") as handle:
         handle.write(f"# model parameters at {os.environ.get('SIGNOFF_CORNER', '?')}, from measure/model_bench.py's block runs\n")
         for name, value in params.items():
             handle.write(f"{name} {value:.9g}\n")
-    results = {}
-    for tb in ("tb_clamp", "tb_sfdr"):
-        sources = [os.path.join(ROOT, "model/clamp_model.sv"), os.path.join(ROOT, f"model/{tb}.sv")]
-        for source in sources:
-            if not os.path.exists(source):
-                raise BenchError(f"model: {source} is missing")
-        binary = os.path.join(workdir, f"{tb}.vvp")
-        done = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise BenchError(f"model: iverilog failed on {tb}: {done.stderr.strip()}")
-        args = ["vvp", "-n", binary, f"+params={path}"]
-        if tb == "tb_sfdr":
-            args.append(f"+out={os.path.join(workdir, 'sfdr.txt')}")
-        done = subprocess.run(args, capture_output=True, text=True, cwd=workdir)
-        with open(os.path.join(workdir, f"{tb}.log"), "w") as log:
-            log.write(done.stdout + done.stderr)
-        if done.returncode != 0 or "FATAL" in done.stdout or "fatal" in done.stderr.lower():
-            raise BenchError(f"model: {tb} failed; see {tb}.log")
-        results[tb] = {k: float(v) for k, v in FIGURE.findall(done.stdout)}
+    return path
+
+
+def testbench(workdir, tb, path):
+    """Compiles model/clamp_model.sv with model/TB.sv in Icarus and runs it on the parameter file; returns
+    the figures it printed."""
+    sources = [os.path.join(ROOT, "model/clamp_model.sv"), os.path.join(ROOT, f"model/{tb}.sv")]
+    for source in sources:
+        if not os.path.exists(source):
+            raise BenchError(f"model: {source} is missing")
+    binary = os.path.join(workdir, f"{tb}.vvp")
+    done = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"model: iverilog failed on {tb}: {done.stderr.strip()}")
+    args = ["vvp", "-n", binary, f"+params={path}"]
+    if tb == "tb_sfdr":
+        args.append(f"+out={os.path.join(workdir, 'sfdr.txt')}")
+    done = subprocess.run(args, capture_output=True, text=True, cwd=workdir)
+    with open(os.path.join(workdir, f"{tb}.log"), "w") as log:
+        log.write(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout or "fatal" in done.stderr.lower():
+        raise BenchError(f"model: {tb} failed; see {tb}.log")
+    return {k: float(v) for k, v in FIGURE.findall(done.stdout)}
+
+
+def sfdr_of(workdir):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "measure/spectrum.py"), os.path.join(workdir, "sfdr.txt")],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"model: spectrum.py failed: {done.stderr.strip()}")
-    sfdr = {k: float(v) for k, v in FIGURE.findall(done.stdout)}
-    return need(results["tb_clamp"], "tz_mohm", "tb_clamp"), need(sfdr, "sfdr_db", "spectrum")
+    return need({k: float(v) for k, v in FIGURE.findall(done.stdout)}, "sfdr_db", "spectrum")
+
+
+class Steps:
+    """Runs the bench's steps in order and keeps each one's CPU time (its simulators' and this script's)."""
+
+    def __init__(self):
+        self.cpu = {}
+
+    def __call__(self, name, function, *args):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+        try:
+            return function(*args)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+            self.cpu[name] = sum(a.ru_utime + a.ru_stime - b.ru_utime - b.ru_stime for a, b in zip(after, before))
 
 
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", ".")
+    steps = Steps()
+    params, extra, out = {}, {}, {}
     try:
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCLAMP"):
             if key not in os.environ:
                 raise BenchError(f"${key} is not set: run it through signoff")
-        _, hsrf = run("hsrf", read_file(os.path.join(ROOT, "benches/hsrf.sp")), workdir)
+        _, hsrf = steps("hsrf", run, "hsrf", read_file(os.path.join(ROOT, "benches/hsrf.sp")), workdir)
         rf = need(hsrf, "rf_mohm", "hsrf") * 1e6
         cf = cf_of_netlist(os.environ["SIGNOFF_NETLIST"])
-        params = {"rf_ohm": rf, "cf_farad": cf, "fchop_hz": FCHOP}
-        params.update(headstage(workdir, rf, cf))
-        amp, extra = cfia(workdir)
+        params.update({"rf_ohm": rf, "cf_farad": cf, "fchop_hz": FCHOP})
+        params.update(steps("hsloop", headstage, workdir, rf, cf))
+        amp, more = steps("cfia", cfia, workdir)
         params.update(amp)
-        nz, irn, usable = noise(workdir, rf * params["cfia_g"])
+        extra.update(more)
+        chan = steps("channel", channel, workdir)
+        # the agreement: tb_clamp runs with the noise off, so it needs no noise parameters
+        clamp = steps("tb_clamp", testbench, workdir, "tb_clamp", write_params(workdir, params))
+        out["tz_model_mohm"] = need(clamp, "tz_mohm", "tb_clamp")
+        out["tz_chan_mohm"] = chan["tz_mohm"]
+        # the reading at each clamp level, model against channel: each carries the chopped gain at its V_clamp
+        for level in ("lo", "hi"):
+            out[f"read_{level}_err_pct"] = 100 * (need(clamp, f"read_{level}_v", "tb_clamp") / chan[f"read_{level}_v"] - 1)
+        # the row judges the error's magnitude; its sign is printed beside it
+        err = 100 * (out["tz_model_mohm"] - out["tz_chan_mohm"]) / out["tz_chan_mohm"]
+        out["tz_err_signed_pct"] = err
+        out["tz_err_pct"] = abs(err)
+        nz, irn, usable = steps("noise", noise, workdir, rf * gain_at(params, float(os.environ["SIGNOFF_VCLAMP"])))
         params.update(nz)
-        tz_model, sfdr = model(workdir, params)
-        _, chan = run("channel", read_file(os.path.join(ROOT, "benches/clamp.sp")), workdir)
-        tz_chan = need(chan, "tz_mohm", "channel")
+        extra.update({f"noise_phase_{phase}_used": int(ok) for phase, ok in usable.items()})
+        extra["irn_pa"] = irn * 1e12
+        steps("tb_sfdr", testbench, workdir, "tb_sfdr", write_params(workdir, params))
+        out["sfdr_db"] = steps("spectrum", sfdr_of, workdir)
+        failure = None
     except (BenchError, fits.FitError, ValueError, OSError, KeyError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
+        failure = error
+    # every figure made so far is printed, also when a later step failed (the exit status says so)
     for name, value in params.items():
         print(f"model_{name} = {value:.6g}")
-    for phase, ok in usable.items():
-        print(f"model_noise_phase_{phase}_used = {int(ok)}")
     for name, value in extra.items():
-        print(f"model_{name} = {value:.4g}")
-    print(f"model_irn_pa = {irn * 1e12:.5g}")
-    print(f"tz_model_mohm = {tz_model:.6g}")
-    print(f"tz_chan_mohm = {tz_chan:.6g}")
-    # the row judges the error's magnitude; its sign is printed beside it
-    print(f"tz_err_signed_pct = {100 * (tz_model - tz_chan) / tz_chan:.4g}")
-    print(f"tz_err_pct = {100 * abs(tz_model - tz_chan) / tz_chan:.4g}")
-    print(f"sfdr_db = {sfdr:.4g}")
+        print(f"model_{name} = {value:.6g}")
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    cpu = " ".join(f"{name} {seconds:.1f}" for name, seconds in steps.cpu.items())
+    print(f"model_bench: CPU seconds by step: {cpu}; total {sum(steps.cpu.values()):.1f}", file=sys.stderr)
+    if failure is not None:
+        print(f"model_bench: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -25,7 +25,9 @@
 //     x = HS - VCLAMP_S                    (VCLAMP_S = VCLAMP: the bench joins them at its source)
 //     y = G x + a2 x^2 + a3 x^3 + V_os,    o = y / (1 + s/(2 pi f_u))
 //     OUT - VMID = o + r(t) + d(t) + q(t)
-//   G = cfia_g while the choppers run. Held in one phase (no swap for longer than one chopper period: the test
+//   G = cfia_g + cfia_g_slope (VCLAMP - cfia_vcl0_v) while the choppers run: the chopped gain follows V_clamp
+//   (Gm1 and Gm2 at different common modes, the design review's RL-6), a straight line through the chopped
+//   gains at two V_clamp levels (cfia_g at their middle cfia_vcl0_v). Held in one phase (no swap for longer than one chopper period: the test
 //   modes, or chopping stopped) G is that phase's gain (cfia_ga in A, cfia_gb in B) and r = d = q = 0.
 //   r(t): at each swap A->B, r steps by rip_step_v (by -rip_step_v at B->A) and decays, dr/dt = -r/rip_tau_s:
 //   CH2's PMOS channel charge onto OUT (the design notes, instrumentation amplifier, entry 25).
@@ -102,7 +104,10 @@ module clamp_model #(
   real hs_f0_hz      = 67.26e3;   // the closed headstage loop's pole pair, fitted to HS/I_M with the 20 pF
   real hs_q          = 0.5322;    //   electrode: model bench at tt
   real hs_vos_v      = 0.0;       // none at nominal (3 sigma -0.79 .. 0.86 mV over 30 mismatch samples)
-  real cfia_g        = 2.0000;    // cfia bench gain_chop at tt
+  real cfia_g        = 2.0000;    // cfia bench gain_chop at tt (V_clamp 0.5 V)
+  real cfia_g_slope  = 0.05769;   // /V: the chopped gain's slope over V_clamp, model bench at tt (1.99531 at
+                                  //   0.42 V, 2.00454 at 0.58 V, extracted CFIA, 23 December 2026)
+  real cfia_vcl0_v   = 0.5;       // V: the V_clamp at which the chopped gain is cfia_g
   real cfia_ga       = 1.9876;    // cfia bench gain_held at tt (phase A held)
   real cfia_gb       = 1.9876;    // phase B held: not measured by the CI run; taken equal to phase A's
   real cfia_a2       = -1.2197e-3; // V/V^2, model bench at tt (the mean of the held phases' cubic fits)
@@ -193,7 +198,7 @@ module clamp_model #(
     return i == n;
   endfunction
 
-  bit [20:0] given = '0;  // names already set by the file, numbered as in set_param
+  bit [22:0] given = '0;  // names already set by the file, numbered as in set_param
 
   task automatic set_param(string name, real value, string where);
     int k;
@@ -219,6 +224,8 @@ module clamp_model #(
     else if (name == "in_flicker_a2")       begin k = 18; in_flicker_a2 = value; end
     else if (name == "rip_dip_v")           begin k = 19; rip_dip_v = value; end
     else if (name == "rip_dip_tau_s")       begin k = 20; rip_dip_tau_s = value; end
+    else if (name == "cfia_g_slope")        begin k = 21; cfia_g_slope = value; end
+    else if (name == "cfia_vcl0_v")         begin k = 22; cfia_vcl0_v = value; end
     else $fatal(1, "clamp_model: %s: unknown parameter '%s'", where, name);
     if (given[k]) $fatal(1, "clamp_model: %s: %s is given twice", where, name);
     given[k] = 1'b1;
@@ -358,6 +365,11 @@ module clamp_model #(
     refresh = refresh + 1;
   endtask
 
+  // the chopped gain at a V_clamp: G = cfia_g + cfia_g_slope (V_clamp - cfia_vcl0_v)
+  function automatic real g_chop(real vcl);
+    return cfia_g + cfia_g_slope * (vcl - cfia_vcl0_v);
+  endfunction
+
   // the DC solution for the present inputs, the choppers as they are (an operating point)
   task automatic settle();
     real u, e, ip, g, r_t;
@@ -372,7 +384,7 @@ module clamp_model #(
     dye = 0.0;
     v_m = V_BATH + R_MEM * ip;
     hs_v = hs_vos_v + e;
-    g = running ? cfia_g : (ph_prev ? cfia_gb : cfia_ga);
+    g = running ? g_chop(v_clamp) : (ph_prev ? cfia_gb : cfia_ga);
     o = cfia_vos_v + hs_v * (g + hs_v * (cfia_a2 + hs_v * cfia_a3));
     r = 0.0;
     dp = 0.0;
@@ -429,7 +441,7 @@ module clamp_model #(
       hs_v = v_pp - v_clamp + ye;
       // the CFIA and OUT
       if (running) begin
-        g = cfia_g;
+        g = g_chop(v_clamp);
         sq = ph ? -rip_sq_v : rip_sq_v;
       end else begin
         g = ph ? cfia_gb : cfia_ga;

@@ -1,8 +1,10 @@
-// tb_clamp: the clamp bench's case on the model (benches/clamp.sp on transistors), for the model's
-// agreement with the channel. The model cell on the electrode, noise off; at V_clamp 0.42 V and then 0.58 V
-// the model starts from its settled state (an operating point, phase A held), chops from 2 us on for
-// 2 whole periods and is read over the next 4 (OUT - VMID and i_m, each averaged over those periods).
+// tb_clamp: the model bench's channel run on the model (benches/model/channel.sp on the analog core's
+// transistors), for the model's agreement with the channel. The model cell on the electrode, noise off; at
+// V_clamp 0.42 V and then 0.58 V the model starts from its settled state (an operating point, phase A held),
+// chops from 5 us on (PH's first toggle in the bench rig) for 1 whole period and is read over the next
+// (OUT - VMID and i_m, each averaged over that period), as the deck.
 // Prints
+//   read_lo_v, read_hi_v = the reading at each level (V; each carries the chopped gain at its V_clamp)
 //   tz_mohm = change of the reading over the change of i_m (MOhm)
 //   dim_na  = that change of i_m (nA; 0.16 V / 19 MOhm = 8.42 nA is the known answer)
 // Run: vvp ... +params=FILE (the model's parameters at a corner; without it, the nominal ones).
@@ -11,6 +13,8 @@
 
 module tb_clamp;
   localparam real DT_S = 10e-9;
+  localparam integer SETTLE_PERIODS = 1;   // whole chopper periods from the first swap to the read window
+  localparam integer READ_PERIODS = 1;     // whole chopper periods read
 
   real v_clamp = 0.42, i_src = 0.0;
   logic phase_b = 1'b0;
@@ -34,7 +38,7 @@ module tb_clamp;
     return n;
   endfunction
 
-  // one clamp level: settle, chop 2 periods, read 4; returns the averages
+  // one clamp level: settle, chop SETTLE_PERIODS, read READ_PERIODS; returns the averages
   task automatic run_level(real level, output real reading, output real current);
     real int0, isum;
     integer k, n_read;
@@ -43,7 +47,7 @@ module tb_clamp;
     v_clamp = level;
     #(DT_S * 1e9);
     dut.settle();
-    #(2000);                            // the deck releases RST_N at 1 us; the first clock edge at 2 us
+    #(5000);                            // PH's first toggle, A -> B, at 5 us
     fork
       begin : divider
         forever begin
@@ -52,9 +56,9 @@ module tb_clamp;
         end
       end
       begin
-        #(2 * 2 * n_half * DT_S * 1e9);  // two whole periods of chopping
+        #(SETTLE_PERIODS * 2 * n_half * DT_S * 1e9);
         int0 = dut.out_int;
-        n_read = 4 * 2 * n_half;
+        n_read = READ_PERIODS * 2 * n_half;
         isum = 0.0;
         for (k = 0; k < n_read; k++) begin
           isum = isum + i_m;

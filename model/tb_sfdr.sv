@@ -6,16 +6,19 @@
 // measure/spectrum.py reads the file and prints sfdr_db (its --rate is f_chop, 100 kHz by default).
 // Run: vvp ... +params=FILE +out=FILE [+seed=N] (without +params, the nominal parameters).
 //
-// The model's step here is 100 ns, not its default 10 ns: every section advances by its exact solution,
-// the readings are exact integrals over whole periods, the noise is refreshed every 0.5 us at either step,
-// and a step of 100 ns adds 50 ns of delay a section, which moves no harmonic. Run at both steps on 20 sine
-// cycles, nominal parameters with their noise and with cfia_a3 = 0.5, the SFDR agreed to 0.0001 dB (87.2179
-// and 50.0933 dB; docs/model.md). The input sine is refreshed every model step (held over it).
+// The model's step here is 250 ns, not its default 10 ns: every section advances by its exact solution,
+// the readings are exact integrals over whole periods, the noise is refreshed every 0.5 us (the same draws
+// at any step that divides it), and a step of 250 ns adds 125 ns of delay a section, which moves no
+// harmonic. Run at 100 ns and 250 ns on the full 100 sine cycles, nominal parameters with their noise and
+// with cfia_a3 = 0.5, the SFDR agreed to 0.0001 dB (82.6605 against 82.6606 dB, 50.1014 against 50.1013 dB;
+// 23 December 2026), at 0.49 of the CPU time (6.9 s against 14.1 s); an earlier run at 10 ns and 100 ns on
+// 20 sine cycles agreed as well (87.2179 and 50.0933 dB). The input sine is refreshed every
+// model step (held over it).
 
 `timescale 1ns / 1ps
 
 module tb_sfdr;
-  parameter real    DT_S         = 100e-9;
+  parameter real    DT_S         = 250e-9;
   parameter real    F_SIG_HZ     = 1e3;
   parameter real    AMP_A        = 18e-9;
   parameter integer START_CYCLES = 2;

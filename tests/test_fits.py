@@ -86,8 +86,56 @@ def test_exp_fit_fails_on_a_flat_wave_and_a_tau_at_the_search_end():
     with pytest.raises(fits.FitError):
         fits.exp_fit(t, [0.5] * 100, 0.0, 1e-9, 1e-6)
     y = [math.exp(-v / 1e-6) for v in t]
-    with pytest.raises(fits.FitError):
+    with pytest.raises(fits.TauAtBound):
         fits.exp_fit(t, y, 0.0, 1e-9, 20e-9)
+
+
+def test_odd_step_fits_a_decaying_step_of_either_sign():
+    t = [k * 2e-9 for k in range(1000)]
+    for step in (63e-6, -63e-6):
+        got = fits.odd_step(t, [2e-6 + step * math.exp(-v / 177e-9) for v in t], 1e-9, 10e-6)
+        assert got[0] == pytest.approx(step, rel=1e-3)
+        assert got[1] == pytest.approx(177e-9, rel=1e-3)
+        assert got[2] is True
+
+
+def test_odd_step_is_zero_only_where_the_tau_search_ends_at_a_bound():
+    t = [k * 2e-9 for k in range(1000)]
+    # a straight trend: no decay within 1 ns .. 10 us, the search ends at its upper bound
+    ramp = [1e-6 + 1e-3 * v for v in t]
+    with pytest.raises(fits.TauAtBound):
+        fits.exp_fit(t, ramp, 0.0, 1e-9, 10e-6)
+    assert fits.odd_step(t, ramp, 1e-9, 10e-6) == (0.0, 1e-9, False)
+
+
+@pytest.mark.parametrize("odd", [
+    [float("nan")] + [1e-6 * k for k in range(999)],     # a garbled value
+    [1e-6, 2e-6, 3e-6],                                   # too short
+    [5e-5] * 1000,                                        # flat: nothing to fit, and not a bound
+    [1e-6 * k for k in range(999)],                       # one value fewer than times
+])
+def test_odd_step_fails_on_a_garbled_short_flat_or_ragged_input(odd):
+    t = [k * 2e-9 for k in range(1000)]
+    with pytest.raises(fits.FitError) as caught:
+        fits.odd_step(t, odd, 1e-9, 10e-6)
+    assert not isinstance(caught.value, fits.TauAtBound)
+
+
+def test_gain_line_through_the_two_ends_in_either_order():
+    # the design review's RL-6 at tt: 1.9953 at 0.42 V, 2.0045 at 0.58 V
+    for args in ((0.42, 1.9953, 0.58, 2.0045), (0.58, 2.0045, 0.42, 1.9953)):
+        g0, slope, v0 = fits.gain_line(*args)
+        assert slope == pytest.approx(0.0575, rel=1e-9)
+        assert g0 == pytest.approx(1.9999, rel=1e-12)
+        assert v0 == pytest.approx(0.5, rel=1e-12)
+    # a gain that falls with V_clamp gives a negative slope
+    assert fits.gain_line(0.42, 2.0045, 0.58, 1.9953)[1] == pytest.approx(-0.0575, rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [(0.5, 2.0, 0.5, 2.001), (0.42, float("nan"), 0.58, 2.0), (0.42, 2.0, float("inf"), 2.0)])
+def test_gain_line_fails_on_one_level_or_a_garbled_gain(args):
+    with pytest.raises(fits.FitError):
+        fits.gain_line(*args)
 
 
 def test_swap_ripple_splits_odd_step_from_common_dip():

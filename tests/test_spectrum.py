@@ -143,27 +143,56 @@ def clamp(build):
 
 # tb_clamp's known answer. The readings are whole-period averages of the model's exact sections: the
 # ripple's swap steps and square wave sum to zero over whole periods, its common dip is the same at both
-# levels, the noise is off, and after two
-# periods of chopping the CFIA's pole (tau 1.04 us) has settled to exp(-19). What is left is the
-# headstage's finite gain and the CFIA's cubic: at the two levels x = +-k_e I with I = 0.08 V / (19 MOhm +
-# R_f/(1+A0)) and k_e = R_f A0/(1+A0), tz = k_e (cfia_g + a3 x^2) (a2 drops out of the symmetric pair), at the
-# nominal A0 = 3.5631e5 and a3 = -7.5655e-4: 24.9999 MOhm, and dim = 0.16 V / (19 MOhm + R_f/(1+A0)).
-# Floating-point sums over 4000 steps stay under 1e-9 of either, so 1e-6 MOhm and 1e-6 nA are the
-# tolerances: far inside a factor of 2, a sign or a 1 % error (the cubic term alone is 2.6e-5 MOhm).
+# levels, and the noise is off. What is left is the headstage's finite gain, the CFIA's cubic and its pole:
+# at the two levels x = +-k_e I with I = 0.08 V / (19 MOhm + R_f/(1+A0)) and k_e = R_f A0/(1+A0). The CFIA
+# starts from the held phase's gain G_A (an operating point in phase A) and, from the first swap, relaxes
+# with tau_u = 1/(2 pi f_u) towards the chopped gain G(V_clamp); after one period of chopping (T1 = 10 us) the
+# read window (Tr = 10 us) still holds a share f = (tau_u/Tr)(exp(-T1/tau_u) - exp(-(T1+Tr)/tau_u)) of the
+# step, so each reading is x (G (1 - f) + G_A f + a3 x^2) and, the levels' x being opposite, the slope of
+# G over V_clamp drops out of the transimpedance: tz = k_e ((G_lo + G_hi)/2 (1 - f) + G_A f + a3 x^2) (a2
+# drops out of the symmetric pair), and dim = 0.16 V / (19 MOhm + R_f/(1+A0)). Floating-point sums over 1000
+# steps stay under 1e-9 of either, so 1e-7 MOhm and 1e-6 nA are the tolerances: far inside a factor of 2, a
+# sign or a 1 % error (the cubic term alone is 2.6e-5 MOhm at nominal, the pole's share 1e-6 MOhm).
+def clamp_answer(rf, a0, g_mean, g_held, a3, fu):
+    k_e = rf * a0 / (1 + a0)
+    current = 0.08 / (19e6 + rf / (1 + a0))
+    x = k_e * current
+    tau = 1 / (2 * math.pi * fu)
+    share = tau / 10e-6 * (math.exp(-10e-6 / tau) - math.exp(-20e-6 / tau))
+    return k_e * (g_mean * (1 - share) + g_held * share + a3 * x * x) / 1e6, 2 * current * 1e9, x, share
+
+
 def test_tb_clamp_gives_25_mohm_at_nominal(build):
     result = run(clamp(build))
     assert result.returncode == 0, result.stderr
-    a0, a3, rf = 3.5631e5, -7.5655e-4, 12.5e6
-    k_e = rf * a0 / (1 + a0)
-    x = k_e * 0.08 / (19e6 + rf / (1 + a0))
-    assert figure(result.stdout, "tz_mohm") == pytest.approx(k_e * (2.0 + a3 * x * x) / 1e6, abs=1e-6)
-    assert figure(result.stdout, "dim_na") == pytest.approx(0.16 / (19e6 + rf / (1 + a0)) * 1e9, abs=1e-6)
+    # nominal: G 2.0000 at 0.5 V (the levels' middle), G_A 1.9876, a3 -7.5655e-4, f_u 153.49 kHz
+    tz, dim, _, _ = clamp_answer(12.5e6, 3.5631e5, 2.0, 1.9876, -7.5655e-4, 153.49e3)
+    assert figure(result.stdout, "tz_mohm") == pytest.approx(tz, abs=1e-7)
+    assert figure(result.stdout, "dim_na") == pytest.approx(dim, abs=1e-6)
 
 
 def test_tb_clamp_takes_every_name_of_a_parameter_file(build):
     result = run(clamp(build), "+params=" + os.path.join(CASES, "params_all.txt"))
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout, "tz_mohm") == pytest.approx(2.002 * 15 * 2e5 / (1 + 2e5), abs=1e-6)
+    # G(0.5 V) = 2.002 + 0.05 (0.5 - 0.46) = 2.004, G_A 1.99, no cubic, f_u 130 kHz
+    tz, _, _, _ = clamp_answer(15e6, 2e5, 2.004, 1.99, 0.0, 130e3)
+    assert figure(result.stdout, "tz_mohm") == pytest.approx(tz, abs=1e-7)
+
+
+def test_tb_clamp_readings_carry_the_gain_slope_with_its_sign(build, tmp_path):
+    # the same parameters with the slope and without it: the sum of the two levels' readings moves by
+    # x (G(0.58) - G(0.42)) (1 - f) = x slope 0.16 V (1 - f); everything else in it is the same in both runs
+    base = open(os.path.join(CASES, "params_all.txt")).read().replace("cfia_g_slope  0.05", "")
+    sums = {}
+    for slope in (0.05, 0.0, -0.05):
+        path = tmp_path / f"slope_{slope}.txt"
+        path.write_text(base + f"cfia_g_slope {slope}\n")
+        result = run(clamp(build), f"+params={path}")
+        assert result.returncode == 0, result.stderr
+        sums[slope] = figure(result.stdout, "read_hi_v") + figure(result.stdout, "read_lo_v")
+    _, _, x, share = clamp_answer(15e6, 2e5, 2.004, 1.99, 0.0, 130e3)
+    assert sums[0.05] - sums[0.0] == pytest.approx(x * 0.05 * 0.16 * (1 - share), abs=1e-8)
+    assert sums[-0.05] - sums[0.0] == pytest.approx(-x * 0.05 * 0.16 * (1 - share), abs=1e-8)
 
 
 @pytest.mark.parametrize("lines", [None, "rf_ohm 15e6\nrf_ohm 15e6\n", "rf_ohm 15e6 x\n", "rf_ohm fifteen\n",
