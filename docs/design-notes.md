@@ -1086,3 +1086,37 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
+
+## The model bench on the analog core
+
+Every run of the model bench now takes the analog core (or the CFIA alone) with PH from a bench source
+through 2 kΩ, as the architecture's "Phase generation and simulation views" sets it; chop_ctrl is in none
+of them. Figures from `signoff sim signoff/clamp.toml model --corner ...`, 23 December 2026, extracted CFIA.
+
+1. **The model held one chopped gain; the CFIA's follows V_clamp (the design review, RL-6).** The model
+   took the chopped gain at the corner's V_clamp for every level, while the CFIA's chopped gain is
+   1.99531 at 0.42 V and 2.00454 at 0.58 V at tt (1.99885 and 2.01017 at slow_cold): ±0.23 % about the
+   middle at tt. The agreement row did not see it: at the two clamp levels I_M is opposite (the bath sits
+   at 0.5 V), so the slope drops out of the transimpedance to first order, and each level's reading was
+   off by about ∓0.23 % unseen. Fix: the model bench measures the chopped gain at both ends and the model
+   takes G(V_clamp) = cfia_g + cfia_g_slope (V_clamp − cfia_vcl0_v) through them (slope 0.0577 /V at tt,
+   0.0708 /V at slow_cold); the bench prints each level's reading against the channel's
+   (read_lo_err_pct, read_hi_err_pct: −0.010 and −0.018 % at tt). At slow_cold they are −0.134 and
+   −0.005 %: their mean is the transimpedance's −0.070 %, and their half-difference (±0.065 %) is what a
+   common 84 µV at OUT or a slope 23 % off would both give; these two readings cannot tell the two apart
+   (not split further).
+2. **The swap step was taken as zero on any failure of its fit.** The cfia step caught every FitError of
+   the odd part's exponential fit and put no step in the model, so a missing, garbled or flat waveform
+   passed as "no decay". Fix: exp_fit raises TauAtBound (a FitError) when its search of τ ends at a bound,
+   and only that gives the zero step (measure/fits.py, odd_step); anything else stops the bench; tests
+   cover both.
+3. **Scratch timings without signoff's start-up file were half the real ones.** Under signoff the model
+   bench's cfia step took 133 s at tt where the same deck, run by hand, took 62 s, and its fits differed
+   (a3 −7.6e-4 against −8.1e-4 /V²). Cause: signoff runs ngspice with its own .spiceinit
+   (ngbehavior=hsa among others; SPICE_USERINIT_DIR); under it every point of the held-phase .dc sweeps
+   needs gmin stepping (about 1.2 s a point at tt; the direct Newton step from the point before fails
+   even 1 mV away, and itl2 = 400 does not help), where without it a point takes 0.15 s. Fix: the
+   sweeps take 13 points, not 25 (the held gain moved by 5e-6, a2 by 0.6 %, a3 by 31 %: the transfer is
+   not a cubic, see the deck), the cfia deck changes sources with alter in place of alterparam and reset
+   (a reset reads the netlist again, about 3 s), and every timing here is taken with signoff's start-up
+   file.
