@@ -1033,6 +1033,11 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
    4th rising CLK_CHOP edge after RST_N rises (two of the synchroniser, one of EN's lead), about 12 us
    into a bench that releases RST_N at 1 us, against 2.5 us before. The benches read from 22 us on,
    which is still whole chopper periods after it; none was moved.
+   Corrected (the design review of the landed logic, RL-8): "about 12 us" came from runs whose latches
+   flipped inside a time step; the RTL and every run with trtol=1 put that first edge at 17 us, so the
+   benches had half a chopped period before their windows, not two (later windows differed by at most
+   0.004 pA). With one divider (below) PH first toggles at the 3rd rising edge after RST_N's release:
+   11.0 us after it in the clamp and power benches (ph_first_us, tt, trtol=1).
 2. **Benches that hold a phase with no clock.** The noise, ac, stab and stepmem benches hold chopdrv in one
    phase at an operating point. Before chop_ctrl they drove chopdrv's RST_N and EN; with chop_ctrl in the
    way its registers have no defined state at an operating point. Fix: each such bench pulls
@@ -1071,6 +1076,9 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
    solved: the noise rows at fast_hot stand in the pending list with this figure, and so does the model's
    SFDR at fast_hot, whose noise parameters come from the same deck (6.76 dB with a white density of
    2.7e-9 A^2/Hz).
+   Closed by the analog core's view (section "Simulation views, latches, the noise bench's operating point
+   and power-up", below): without the logic's cells .noise's own operating point converges, and its
+   transfer from IN is printed and bounded.
 
 7. **One mismatch sample at fast_hot chops with phase A stuck (open).** The CI run of 22 December 2026 gave
    the offset row at fast_hot 402.9 pA in sample 25 and -2.04 ... -0.04 pA in the other 29. Its deck,
@@ -1083,6 +1091,9 @@ written as SPICE by rtl/hd_spice.py; the channel simulates those 657 transistors
    run before chop_ctrl (its hd cells take mismatch draws of their own; not checked).
    Not mended: the first edge's shape against chopdrv's input stage and divider under this draw is the
    next thing to look at. The row stands in the pending list with this figure.
+   Cause found by the design review of the landed logic (RL-1): not a circuit fault. Under ngspice's default
+   step control a latch node of a few fF flipped inside one accepted step near a CLK_CHOP edge; the same
+   draw with trtol=1 read -1.16 pA. Both configurations now set trtol=1, and chopdrv has no latch left.
 
 ### One divider: PH in chop_ctrl (the design review, RL-2)
 
