@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := cfia
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff layout layout-png typical plots crossings protocol clean synth netlist logic flow
+.PHONY: test pytest signoff layout layout-png typical plots crossings protocol clean synth netlist logic flow interface-ref
 
 # The test command of the README (and of CI): measurement tests, then every configuration, whole.
 test: pytest signoff
@@ -71,6 +71,14 @@ synth: netlist
 # self-checking bench around the model; prints failures and unknown_outputs.
 logic:
 	sh tb/run_logic.sh
+
+# The interface bench's expected edges: tb/interface_ref.sv runs rtl/chop_ctrl.sv in Icarus under the pins of
+# benches/interface.sp and writes benches/interface_expected.txt (committed; the logic bench fails while a fresh
+# one differs from it).
+interface-ref:
+	@mkdir -p build/interface
+	iverilog -g2012 -o build/interface/ref.vvp rtl/chop_ctrl.sv tb/interface_ref.sv
+	vvp -n build/interface/ref.vvp +out=benches/interface_expected.txt
 
 # The kit's stock OpenROAD flow on chop_ctrl (signoff's command bench "flow"), built under build/flow.
 flow:

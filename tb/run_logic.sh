@@ -3,8 +3,11 @@
 #   1. the synthesis (make netlist) again, and its SPICE against the committed cells/chop_ctrl.spice that the
 #      channel simulates: a difference is a failed check (make synth brings the two together);
 #   2. the reset test, tb/reset_tb.sv, on the RTL and on the gate-level netlist with the kit's hd models;
-#   3. the self-checking bench around the model, tb/chop_tb.sv, on the RTL and on the gate-level netlist.
-# Prints "failures = N" (the self-checking bench's failed checks on both, plus a netlist difference) and
+#   3. the self-checking bench around the model, tb/chop_tb.sv, on the RTL and on the gate-level netlist;
+#   4. the interface bench's expected edges (tb/interface_ref.sv on the RTL) again, against the committed
+#      benches/interface_expected.txt: a difference is a failed check (make interface-ref brings them together).
+# Prints "failures = N" (the self-checking bench's failed checks on both, plus a netlist difference and an
+# expected-edges difference) and
 # "unknown_outputs = N" (the reset test's unknown output samples on both). Exits non-zero when a tool is
 # missing, a compile or a run fails, or a count is missing from a log.
 set -euo pipefail
@@ -47,8 +50,18 @@ run reset_gates $gates tb/reset_tb.sv
 run chop_rtl rtl/chop_ctrl.sv model/clamp_model.sv tb/chop_tb.sv
 run chop_gates $gates model/clamp_model.sv tb/chop_tb.sv
 
+iverilog -g2012 -o "$out/interface_ref.vvp" rtl/chop_ctrl.sv tb/interface_ref.sv >"$out/interface_ref.compile.log" 2>&1 \
+  || { cat "$out/interface_ref.compile.log" >&2; echo "run_logic: interface_ref does not compile" >&2; exit 1; }
+vvp -n "$out/interface_ref.vvp" +out="$out/interface_expected.txt" >"$out/interface_ref.log" 2>&1 \
+  || { tail -20 "$out/interface_ref.log" >&2; echo "run_logic: interface_ref failed to run" >&2; exit 1; }
+expected_diff=0
+if ! cmp -s "$out/interface_expected.txt" benches/interface_expected.txt; then
+  expected_diff=1
+  echo "FAIL: $out/interface_expected.txt differs from benches/interface_expected.txt (the interface bench compares with other edges; make interface-ref)"
+fi
+
 unknown=$(( $(count unknown_outputs "$out/reset_rtl.log") + $(count unknown_outputs "$out/reset_gates.log") ))
-failures=$(( $(count failures "$out/chop_rtl.log") + $(count failures "$out/chop_gates.log") + netlist_diff ))
+failures=$(( $(count failures "$out/chop_rtl.log") + $(count failures "$out/chop_gates.log") + netlist_diff + expected_diff ))
 for name in reset_rtl reset_gates chop_rtl chop_gates; do
   echo "$name: $(grep -E '^(checks|failures|unknown_outputs) = ' "$out/$name.log" | tr '\n' ' ')"
 done

@@ -1110,9 +1110,42 @@ VALID), worst hold slack 0.2065 ns (fast, TEST's second synchroniser stage), no 
    as black boxes again, for the pins' directions.
 
 The planted fault tests/faults/valid_early.patch (VALID's compare at 2 N_VALID - 3) was remade for this
-RTL. On a patched copy, bash tb/run_logic.sh printed failures = 23: 11 on the RTL and 11 on the netlist
-(VALID high after toggle 62 of running, in every segment that ran to VALID) and the netlist's difference
-from cells/chop_ctrl.spice; unknown_outputs = 0.
+RTL. On a patched copy, bash tb/run_logic.sh printed failures = 24: 11 on the RTL and 11 on the netlist
+(VALID high after toggle 62 of running, in every segment that ran to VALID), the netlist's difference
+from cells/chop_ctrl.spice and the interface bench's expected edges' difference from
+benches/interface_expected.txt; unknown_outputs = 0.
+
+### The interface bench (the design review, RL-1 and RL-2)
+
+benches/interface.sp: chop_ctrl as its hd cells into chopdrv, each of chopdrv's eight lines loaded with the
+CFIA's switch devices on it (cells/cfia.spice's sizes, their channels on DC sources at the channel's
+operating point: CH1 at V_clamp, CH2 at VDD/2, CH3 at 0.46 V, CH4 at VDD - 0.57 V, from an operating
+point of the analog core with phase A held at the three corners) and the 20 fF wire estimate; the pins as
+the rig drives them. The sequence (535 us): reset, start, 45 % duty for 16 clock cycles, a stop, a start,
+hold A, hold B, a start from B and a reset while in B. tb/interface_ref.sv runs the RTL under the same
+pins and writes benches/interface_expected.txt (make interface-ref; the logic bench fails while a fresh one
+differs); measure/interface.py compares the run's waveform with it.
+
+10. **Long time steps flipped a synchroniser in the interface bench.** With steps of up to 0.5 us allowed
+    (to save time between edges), fast_hot gave phase_errors = 9 and each of three tt mismatch samples
+    9 as well (one also VALID falling one edge early), while tt and slow_cold without mismatch were clean.
+    In every case PH left "hold phase B" one edge early: TEST's first synchroniser stage (t_sync[0]) fell
+    inside one accepted step of 0.4 us that ended at the next clock edge's breakpoint (491.6 to 492.0 us at
+    fast_hot), while CLK_CHOP was low and nothing drove the flip-flop's output; the second stage then took
+    it at that edge. It is RL-1's failure in another form: trtol=1 was set, and the step was long. A rerun
+    with the default solver gave the same, so the solver is not the cause. Fix: steps of at most 50 ns, as
+    the channel's decks have (tran 50n); the fast_hot rerun was clean (phase_errors = 0), at about the same
+    CPU time.
+11. **The interface bench costs twenty times its budget.** The budget was about 11 s of CPU a run (90 runs
+    in about 1000 core-seconds). One run takes 230-280 s (below). Cause: chopdrv with the switches'
+    gates (on PAB and PBB the CH2 gates alone are 340 um of 0.35 um PMOS) costs about 2.5 s of CPU per
+    PH toggle at tt (a 60 us piece: 40 s with PH toggling, 10 s with it held), and the sequence needs
+    about 90 toggles: VALID alone rises at the 66th rising edge after RST_N's release, 326 us into the
+    run. KLU takes the runs to about 0.7-0.8 of
+    the default solver's time with the same figures (tt: 10.99781 us, 0.0964 ns, 326.0051 us with both).
+    Not solved; ways: the rows' 30 samples on a short sequence without VALID's count (about 30 toggles),
+    with VALID's rise in one run a corner; or the switches' gates as equivalent capacitors (a 60 us piece
+    at tt: 29 s against 40 s, the default solver).
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
