@@ -1132,8 +1132,9 @@ benches/interface.sp: chop_ctrl as its hd cells into chopdrv, each of chopdrv's 
 CFIA's switch devices on it (cells/cfia.spice's sizes, their channels on DC sources at the channel's
 operating point: CH1 at V_clamp, CH2 at VDD/2, CH3 at 0.46 V, CH4 at VDD - 0.57 V, from an operating
 point of the analog core with phase A held at the three corners) and the 20 fF wire estimate; the pins as
-the rig drives them. The sequence (535 us): reset, start, 45 % duty for 16 clock cycles, a stop, a start,
-hold A, hold B, a start from B and a reset while in B. tb/interface_ref.sv runs the RTL under the same
+the rig drives them. The sequence (185 us): reset, start, 45 % duty for 5 clock cycles, a stop, a start,
+hold A, hold B, a start from B and a reset while in B; it ends before VALID's 66th edge, so VALID must stay
+low (its rise on transistors is the power-up bench's). tb/interface_ref.sv runs the RTL under the same
 pins and writes benches/interface_expected.txt (make interface-ref; the logic bench fails while a fresh one
 differs); measure/interface.py compares the run's waveform with it.
 
@@ -1147,16 +1148,24 @@ differs); measure/interface.py compares the run's waveform with it.
     with the default solver gave the same, so the solver is not the cause. Fix: steps of at most 50 ns, as
     the channel's decks have (tran 50n); the fast_hot rerun was clean (phase_errors = 0), at about the same
     CPU time.
-11. **The interface bench costs twenty times its budget.** The budget was about 11 s of CPU a run (90 runs
-    in about 1000 core-seconds). One run takes 230-280 s (below). Cause: chopdrv with the switches'
-    gates (on PAB and PBB the CH2 gates alone are 340 um of 0.35 um PMOS) costs about 2.5 s of CPU per
-    PH toggle at tt (a 60 us piece: 40 s with PH toggling, 10 s with it held), and the sequence needs
-    about 90 toggles: VALID alone rises at the 66th rising edge after RST_N's release, 326 us into the
-    run. KLU takes the runs to about 0.7-0.8 of
-    the default solver's time with the same figures (tt: 10.99781 us, 0.0964 ns, 326.0051 us with both).
-    Not solved; ways: the rows' 30 samples on a short sequence without VALID's count (about 30 toggles),
-    with VALID's rise in one run a corner; or the switches' gates as equivalent capacitors (a 60 us piece
-    at tt: 29 s against 40 s, the default solver).
+11. **The interface bench cost twenty times its budget.** The budget was about 11 s of CPU a run (90 runs
+    in about 1000 core-seconds); the first sequence (535 us, to VALID's rise at the 66th edge) took 230-280 s
+    a run. Where the time goes (a 60 us piece at tt, `rusage all`): 27.9 s of CPU, of it 5.5 s reading the
+    kit's models, 16.1 s loading the devices (19,845 Newton iterations over 5,434 time points, 1,231
+    rejected; about 0.8 ms an iteration for 660 BSIM4 instances) and 4.5 s factoring and solving: the cost
+    is chop_ctrl's and chopdrv's edges, about 1.9 s a clock period, not the quiet time between them (steps of
+    at most 200 ns in place of 50 ns saved 4 %). Fix: the sequence shortened to 185 us (every mode change
+    three edges after the last one settles, 5 cycles of 45 % duty in place of 16, no VALID rise) and
+    device bypass (`.options bypass=1`: the 60 us piece 23.1 s); the switches' gates as their measured
+    capacitances (78-313 fF a line at tt) saved a further 9 % only and were not taken. A run now takes
+    66-75 s of CPU at the three corners with mismatch, six at once on 8 cores (signoff sim ... interface
+    --samples 2 at each corner, all met): about 6,000 core-seconds for the 90 runs.
+12. **reltol 1e-3 let a synchroniser take a pin one edge early.** To save more, the interface deck was run
+    with ngspice's default reltol 1e-3 in place of the configuration's 1e-4 (trtol=1 kept): the 60 us piece
+    fell to 17.2 s, but the whole sequence at tt gave phase_errors = 12: PH stopped one edge early after the
+    stop and after "hold A", and resumed two edges early after TEST fell, each a synchroniser stage that
+    changed while its clock did not rise. With reltol 1e-4 and the same bypass the run is clean, so reltol
+    stays at the configuration's value in every deck.
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
