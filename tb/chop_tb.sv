@@ -18,7 +18,9 @@
 //     "hold phase A" put PH in A, "hold phase B" in B, running toggles it; VALID rises at the 2 N_VALID-th
 //     toggle of running (N_VALID whole periods of PH) and falls in any other mode;
 //   - while VALID is high and the cell has settled, the reading, OUT - VMID averaged over 20 whole PH
-//     periods, equals 25 MOhm x i_m (the model's membrane current over the same window) within 11 pA.
+//     periods, equals the model's transimpedance at that V_clamp, R_f G(V_clamp) (25 MOhm at 0.5 V; the
+//     chopped gain G follows V_clamp, 0.46 % over 0.42-0.58 V at tt), x i_m (the model's membrane current
+//     over the same window) within 11 pA.
 //     The tolerance: the model's nominal noise (in_white 1.49e-27 A^2/Hz, 3.86 pA over 10 kHz) leaves
 //     sqrt(S/(2 x 200 us)) = 1.9 pA rms on a 200 us average, 9.7 pA at 5 sigma; the CFIA's offset
 //     (-5.8 uV at OUT) is 0.23 pA, the headstage's finite gain 3 ppm, the membrane's transient 5 ms after a
@@ -34,7 +36,6 @@ module chop_tb;
   localparam real    T_CLK   = 5000.0;  // CLK_CHOP period, ns (200 kHz)
   localparam integer N_VALID = 32;
   localparam integer TOGGLES = 2 * N_VALID;
-  localparam real    TZ      = 25e6;
   localparam real    TOL_A   = 11e-12;
 
   // ---- pins, the logic, the model ----
@@ -178,7 +179,7 @@ module chop_tb;
 
   // ---- the reading against the known answer ----
   task automatic check_reading(string what);
-    real int0, isum, reading, current;
+    real int0, isum, reading, current, tz;
     integer k;
     checks = checks + 1;
     if (valid !== 1'b1) begin
@@ -198,12 +199,14 @@ module chop_tb;
     end
     reading = (model.out_int - int0) / 200e-6;
     current = isum / 200.0;
-    if (reading / TZ - current > TOL_A || current - reading / TZ > TOL_A)
-      fail($sformatf("%s: reading %.4f nA against i_m %.4f nA (tolerance %.0f pA)", what, reading / TZ * 1e9,
+    // the model's transimpedance at this V_clamp: R_f times its chopped gain there
+    tz = model.rf_ohm * (model.cfia_g + model.cfia_g_slope * (v_clamp - model.cfia_vcl0_v));
+    if (reading / tz - current > TOL_A || current - reading / tz > TOL_A)
+      fail($sformatf("%s: reading %.4f nA against i_m %.4f nA (tolerance %.0f pA)", what, reading / tz * 1e9,
                      current * 1e9, TOL_A * 1e12));
     else
-      $display("reading %-40s %9.4f nA, i_m %9.4f nA, difference %7.2f pA", what, reading / TZ * 1e9,
-               current * 1e9, (reading / TZ - current) * 1e12);
+      $display("reading %-40s %9.4f nA, i_m %9.4f nA, difference %7.2f pA", what, reading / tz * 1e9,
+               current * 1e9, (reading / tz - current) * 1e12);
   endtask
 
   // n CLK_CHOP rising edges, then 1 us: the pins never change in the time step of a clock edge, whose order

@@ -1121,10 +1121,10 @@ VALID), worst hold slack 0.2065 ns (fast, TEST's second synchroniser stage), no 
    as black boxes again, for the pins' directions.
 
 The planted fault tests/faults/valid_early.patch (VALID's compare at 2 N_VALID - 3) was remade for this
-RTL. On a patched copy, bash tb/run_logic.sh printed failures = 24: 11 on the RTL and 11 on the netlist
-(VALID high after toggle 62 of running, in every segment that ran to VALID), the netlist's difference
-from cells/chop_ctrl.spice and the interface bench's expected edges' difference from
-benches/interface_expected.txt; unknown_outputs = 0.
+RTL. On a patched copy, bash tb/run_logic.sh printed failures = 23: 11 on the RTL and 11 on the netlist
+(VALID high after toggle 62 of running, in every segment that ran to VALID) and the netlist's difference
+from cells/chop_ctrl.spice; unknown_outputs = 0 (rerun with the 185 us interface sequence, whose expected
+edges the fault does not change).
 
 ### The interface bench (the design review, RL-1 and RL-2)
 
@@ -1166,6 +1166,11 @@ differs); measure/interface.py compares the run's waveform with it.
     stop and after "hold A", and resumed two edges early after TEST fell, each a synchroniser stage that
     changed while its clock did not rise. With reltol 1e-4 and the same bypass the run is clean, so reltol
     stays at the configuration's value in every deck.
+13. **The logic bench failed once the model's gain followed V_clamp.** tb/chop_tb.sv checked each reading
+    against 25 MOhm x i_m within 11 pA; with the model's G(V_clamp) (slope 0.0577 /V at tt) a 15 nA reading at
+    V_clamp 0.58 V is 37 pA above that, and bash tb/run_logic.sh printed failures = 10 (5 on the RTL, 5 on
+    the netlist, every reading away from 0.5 V). Fix: the bench compares with the model's own transimpedance
+    at the step's V_clamp, R_f G(V_clamp); failures = 0, and the planted VALID fault still gives 23.
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
