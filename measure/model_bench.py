@@ -187,11 +187,6 @@ def cfia(workdir):
             "rip_sq_v": 0.0}, extra
 
 
-def gain_at(params, v_clamp):
-    """The model's chopped gain at a V_clamp: G = cfia_g + cfia_g_slope (V_clamp - cfia_vcl0_v)."""
-    return params["cfia_g"] + params["cfia_g_slope"] * (v_clamp - params["cfia_vcl0_v"])
-
-
 def channel(workdir):
     """The analog core on transistors at the two clamp levels with the model cell (benches/model/channel.sp):
     its transimpedance and readings, from an unbroken phase sequence and the known change of I_M."""
@@ -322,7 +317,9 @@ def main():
         err = 100 * (out["tz_model_mohm"] - out["tz_chan_mohm"]) / out["tz_chan_mohm"]
         out["tz_err_signed_pct"] = err
         out["tz_err_pct"] = abs(err)
-        nz, irn, usable = steps("noise", noise, workdir, rf * gain_at(params, float(os.environ["SIGNOFF_VCLAMP"])))
+        # .noise's transfer against the channel's own transimpedance on transistors (its channel run), not the
+        # model's R_f G: a CFIA whose gain differs in the channel from its block run must not stop this step
+        nz, irn, usable = steps("noise", noise, workdir, chan["tz_mohm"] * 1e6)
         params.update(nz)
         extra.update({f"noise_phase_{phase}_used": int(ok) for phase, ok in usable.items()})
         extra["irn_pa"] = irn * 1e12

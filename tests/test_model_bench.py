@@ -21,10 +21,3 @@ def test_duty_ok_passes_half_and_fails_a_stuck_or_skipped_phase():
 def test_duty_ok_fails_on_a_missing_or_garbled_figure(figures):
     with pytest.raises(model_bench.BenchError):
         model_bench.duty_ok(figures, ["pa_duty_lo", "pa_duty_hi"], "channel")
-
-
-def test_gain_at_follows_v_clamp_with_its_sign():
-    params = {"cfia_g": 1.9999, "cfia_g_slope": 0.0575, "cfia_vcl0_v": 0.5}
-    assert model_bench.gain_at(params, 0.58) == pytest.approx(2.0045, abs=1e-12)
-    assert model_bench.gain_at(params, 0.42) == pytest.approx(1.9953, abs=1e-12)
-    assert model_bench.gain_at(params, 0.5) == pytest.approx(1.9999, abs=1e-12)

@@ -1171,6 +1171,13 @@ differs); measure/interface.py compares the run's waveform with it.
     V_clamp 0.58 V is 37 pA above that, and bash tb/run_logic.sh printed failures = 10 (5 on the RTL, 5 on
     the netlist, every reading away from 0.5 V). Fix: the bench compares with the model's own transimpedance
     at the step's V_clamp, R_f G(V_clamp); failures = 0, and the planted VALID fault still gives 23.
+14. **The R_d fault stopped the model bench instead of failing its SFDR.** On a patched copy (pair 1's R_d a
+    tenth of its length) the model bench at tt stopped at its noise step: "neither phase's .noise transfer
+    is the channel's 74.93 MOhm". The .noise transfers, 95.09 MOhm in both held phases, were the channel's
+    (its transistor run read 95.18 MOhm); the step compared them with the model's R_f G(V_clamp), and under
+    the fault the CFIA's gain in the channel (7.6) is not its block bench's (5.99). The row then failed as
+    "not measured", for the wrong reason. Fix: the noise step compares with the channel run's
+    transimpedance; the patched copy then gives sfdr 17.75 dB (82.61 unpatched) and the agreement 22.9 %.
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
