@@ -8,16 +8,17 @@
 * the supply through 1 Ohm. Rising clock edge k starts at 2 + 5k us; each pin moves 1 us after an edge.
 * The sequence (edge numbers k; a pin acts at the third edge after it moves: two synchroniser stages):
 *   reset      RST_N low until 1 us, CHOP_EN high: PH first toggles at k = 2
-*   45 % duty  clock cycles k = 3 .. 7 high for 2.25 us (falls 0.25 us early); rising edges unmoved
-*   stop       CHOP_EN low after k = 8: PH in A from k = 11
-*   start      CHOP_EN high after k = 12: PH toggles from k = 15
-*   hold A     TEST high after k = 16 (TEST_B low): PH stays in A from k = 19; TEST low after k = 20
-*   hold B     TEST_B high after k = 22, TEST high after k = 23: PH stays in B from k = 26
-*   restart    TEST low after k = 28 (PH toggles from k = 31), TEST_B low after k = 31
-*   reset      RST_N low at 163 us (PH in B: A at once), high at 165 us: PH toggles from k = 35
-* The run ends at 185 us. VALID, which rises at the 66th edge of running (325 us), stays low throughout:
-* its rise on transistors is read by the power-up bench, its count by the logic bench on the RTL and on the
-* gate netlist. The expected edges are the RTL's under the same pins (tb/interface_ref.sv writes
+*   45 % duty  clock cycles k = 3 .. 5 high for 2.25 us (falls 0.25 us early); rising edges unmoved
+*   stop       CHOP_EN low after k = 5: PH stays in A from k = 8
+*   start      CHOP_EN high after k = 8: PH toggles from k = 11
+*   hold A     TEST high after k = 12 (TEST_B low): PH stays in A from k = 15; TEST low after k = 16
+*   hold B     TEST_B high after k = 18, TEST high after k = 19: PH stays in B from k = 22
+*   restart    TEST low after k = 23 (PH toggles from k = 26), TEST_B low after k = 26
+*   reset      RST_N low at 138 us (PH in B: A at once), high at 140 us: PH toggles from k = 30
+* Each mode is entered where running would have toggled PH the other way, and held for three edges.
+* The run ends at 160 us. VALID, which rises at the 66th edge of running (325 us), stays low throughout:
+* its count is the logic bench's, on the RTL and on the gate netlist (a 535 us run of this bench's first
+* sequence at tt, on transistors, had it 326.0 us after RST_N's release). The expected edges are the RTL's under the same pins (tb/interface_ref.sv writes
 * benches/interface_expected.txt, make interface-ref); measure/interface.py compares this run's waveform
 * (interface.raw) with them and prints phase_errors, ph_first_us, ph_imbalance_ns, valid_us and
 * valid_errors.
@@ -25,7 +26,7 @@
 .include cells/chopdrv.spice
 * KLU: the same transient at about 0.7 of the time with the default solver (no .noise here, which KLU lacks).
 * Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last currents):
-* a run at tt takes 69 s of CPU in place of about 93 s, with the same edges. reltol stays the configuration's
+* a run of the first 185 us sequence at tt took 69 s of CPU in place of about 93 s, with the same edges. reltol stays the configuration's
 * 1e-4: with ngspice's default 1e-3 (and trtol=1), synchroniser stages took a pin one clock edge early at tt
 * (12 phase errors; design notes, the interface bench)
 .options klu
@@ -36,17 +37,17 @@ rsup sup vdd 1
 
 * ---- pins ----
 * CLK_CHOP: a 50 % clock, and under it a train of 16 pulses that takes each high time 0.25 us short in
-* cycles 3 .. 7 (the two sources' 5 ns ramps at 2.5 us cancel, so the clock falls once, at 2.25 us)
+* cycles 3 .. 5 (the two sources' 5 ns ramps at 2.5 us cancel, so the clock falls once, at 2.25 us)
 vclk  clk0 0 pulse(0 {vdd} 2u 5n 5n 2.495u 5u)
-vc45  clk1 clk0 pulse(0 {-vdd} 19.25u 5n 5n 245n 5u 5)
+vc45  clk1 clk0 pulse(0 {-vdd} 19.25u 5n 5n 245n 5u 3)
 rclk  clk1 clk 50
-vrst  rst0 0 pwl(0 0 1u 0 1.01u {vdd} 163u {vdd} 163.01u 0 165u 0 165.01u {vdd})
+vrst  rst0 0 pwl(0 0 1u 0 1.01u {vdd} 138u {vdd} 138.01u 0 140u 0 140.01u {vdd})
 rrst  rst0 rstn 1k
-ven   en0 0 pwl(0 {vdd} 43u {vdd} 43.01u 0 63u 0 63.01u {vdd})
+ven   en0 0 pwl(0 {vdd} 28u {vdd} 28.01u 0 43u 0 43.01u {vdd})
 ren   en0 chopen 1k
-vtst  tst0 0 pwl(0 0 83u 0 83.01u {vdd} 103u {vdd} 103.01u 0 118u 0 118.01u {vdd} 143u {vdd} 143.01u 0)
+vtst  tst0 0 pwl(0 0 63u 0 63.01u {vdd} 83u {vdd} 83.01u 0 98u 0 98.01u {vdd} 118u {vdd} 118.01u 0)
 rtst  tst0 test 1k
-vtstb tstb0 0 pwl(0 0 113u 0 113.01u {vdd} 158u {vdd} 158.01u 0)
+vtstb tstb0 0 pwl(0 0 93u 0 93.01u {vdd} 133u {vdd} 133.01u 0)
 rtstb tstb0 testb 1k
 cw_rst rstn 0 20f        $ wire-load estimate of cells/channel.spice: RST_N pin to the blocks
 cval  valid 0 1p         $ the rig's VALID load: a pad's input and its wire
@@ -103,7 +104,7 @@ set num_threads=1
 save v(vdd) v(clk) v(rstn) v(chopen) v(test) v(testb) v(ph) v(valid) v(pa) v(pb) v(qa) v(qb)
 * steps of at most 50 ns, as the channel's decks: with 0.5 us allowed, a step of 0.4 us that ended at a clock
 * edge's breakpoint flipped a synchroniser's Q while CLK_CHOP was low (fast_hot and every tt sample tried)
-tran 50n 185u 0 50n
+tran 50n 160u 0 50n
 set filetype=ascii
 write interface.raw v(vdd) v(clk) v(rstn) v(chopen) v(test) v(testb) v(ph) v(valid) v(pa) v(pb) v(qa) v(qb)
 .endc

@@ -2,7 +2,8 @@
 * The datasheet's power-up sequence: RST_N is held low until the supply is final, then released. While RST_N
 * is low chop_ctrl holds PH low (phase A) whatever CLK_CHOP does, and the bias block's FEN holds the
 * headstage tail filter's bypass; VALID rises only after N_VALID = 32 whole PH periods of running counted
-* from RST_N's release (at least 320 us; the interface bench's row valid_delay shows it in every sample).
+* from RST_N's release (the 66th rising CLK_CHOP edge, 325 us after the first: the logic bench checks it on
+* the RTL and on the gate netlist; a transistor run of chop_ctrl at tt put it 326.0 us after the release).
 * So the reading must have settled within 320 us of RST_N's release. CLK_CHOP is held low here, so the
 * choppers stay in phase A and the circuit is continuous and cheap to run for tens of ms: the reading's
 * settling after RST_N is the analog blocks' (bias, ready timer, tail filter, headstage), which chopping

@@ -5,7 +5,8 @@
 *   rig_core  the analog core: PH from a bench source through 2 kOhm with 0.2 ns edges into 10 fF (a flip-flop's
 *             output over its wire), toggling every 5 us (one CLK_CHOP period) from 5 us on when {chop} = 1, so
 *             that chopping starts at once from the operating point in phase A; {chop} = 0 holds PH at
-*             {phb}*VDD (0: phase A, 1: phase B). {skew} makes each phase-B half longer than each phase-A half by that much (PH's period stays 10 us)
+*             {phb}*VDD (0: phase A, 1: phase B) with no edge in the run. {skew} makes each phase-B half longer
+*             than each phase-A half by that much (PH's period stays 10 us)
 *             RST_N as in rig.
 * Common to both:
 *   supply through 1 Ohm (in the deck); V_clamp into VCLAMP and VCLAMP_S through 100 Ohm each, the
@@ -45,7 +46,9 @@ rcls  VCL vclamps 100
 vbath bath0 0 0.5
 rbath bath0 BATH 100
 cel   IN BATH 20p
-vph   ph1 0 pulse(0 {chop*vdd} {5u-skew/2} 0.2n 0.2n {5u+skew/2-0.2n} 10u)
+* held ({chop} = 0): the first edge moves to 1 s, past every run, so the source sets no breakpoint (a pulse of
+* zero height still cut ngspice's step at each of its edges: stepmem's 40 ms took 175,603 time points)
+vph   ph1 0 pulse(0 {chop*vdd} {5u-skew/2+(1-chop)} 0.2n 0.2n {5u+skew/2-0.2n} 10u)
 vphb  ph0 ph1 {phb*vdd}
 rph   ph0 ph 2k
 cph   ph 0 10f

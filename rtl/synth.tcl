@@ -17,6 +17,13 @@ synth -top chop_ctrl -flatten
 dfflibmap -liberty $lib -dont_use *probe* -dont_use *lpflow*
 abc -liberty $lib -dont_use *probe* -dont_use *lpflow*
 opt_clean -purge
+# CLK_CHOP through one clock buffer to every flip-flop, as the stock flow's clock tree gives it: on the pin's
+# own 5 ns edge, with mismatch, a synchroniser's second stage took its first stage's new output at the same
+# edge in three of 90 interface-bench runs (design notes); the buffer gives every flip-flop one sharp edge
+# (the kit cells are black boxes, selected with =; their flip-flops' CLK pins are the clock sinks)
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
+opt_clean -purge
 # constants (the reset synchroniser's first stage takes a 1) from a tie cell, not a net on a rail
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 # readable names for the SPICE and Verilog netlists, from the wires that each cell drives

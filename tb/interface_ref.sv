@@ -3,15 +3,15 @@
 // the deck's ramp (the clock's 5 ns edges at 2.5 ns, the other pins' 10 ns edges at 5 ns), and writes every
 // change of the pins and of PH and VALID, one "signal time_ns level" a line, then "end time_ns 0".
 // The deck's sequence (rising clock edge k starts at 2 + 5k us; a pin moves 1 us after an edge):
-//   RST_N low until 1 us; clock cycles 3 .. 7 at 45 % duty; CHOP_EN low 43-63 us; TEST high 83-103 us
-//   and 118-143 us; TEST_B high 113-158 us; RST_N low 163-165 us; the run ends at 185 us.
+//   RST_N low until 1 us; clock cycles 3 .. 5 at 45 % duty; CHOP_EN low 28-43 us; TEST high 63-83 us
+//   and 98-118 us; TEST_B high 93-133 us; RST_N low 138-140 us; the run ends at 160 us.
 // make interface-ref: iverilog -g2012 rtl/chop_ctrl.sv tb/interface_ref.sv, then vvp with
 // +out=benches/interface_expected.txt (the committed file; the logic bench fails while a fresh one differs).
 `timescale 1ns / 1ps
 
 module interface_ref;
   localparam real T_CLK = 5000.0;
-  localparam real T_END = 185000.0;
+  localparam real T_END = 160000.0;
   logic clk = 1'b0, rst_n, chop_en = 1'b1, test = 1'b0, test_b = 1'b0;
   wire ph, valid;
   integer out;
@@ -19,14 +19,14 @@ module interface_ref;
   chop_ctrl dut (.clk(clk), .rst_n(rst_n), .chop_en(chop_en), .test(test), .test_b(test_b),
                  .ph(ph), .valid(valid));
 
-  // rising edge k at 2 us + 5k us (+2.5 ns, the ramp's middle); high for 2.5 us, 2.25 us in cycles 3 .. 7
+  // rising edge k at 2 us + 5k us (+2.5 ns, the ramp's middle); high for 2.5 us, 2.25 us in cycles 3 .. 5
   initial begin
     #(2000.0 + 2.5);
     for (int k = 0; 2000.0 + k * T_CLK < T_END; k++) begin
       clk = 1'b1;
-      #((k >= 3 && k <= 7) ? 2250.0 : 2500.0);
+      #((k >= 3 && k <= 5) ? 2250.0 : 2500.0);
       clk = 1'b0;
-      #((k >= 3 && k <= 7) ? 2750.0 : 2500.0);
+      #((k >= 3 && k <= 5) ? 2750.0 : 2500.0);
     end
   end
 
@@ -34,16 +34,16 @@ module interface_ref;
   initial begin
     rst_n = 1'b0;              // from unknown: the registers' asynchronous reset acts at 0 ns
     #1005    rst_n = 1'b1;
-    #42000   chop_en = 1'b0;   // 43.005 us
-    #20000   chop_en = 1'b1;   // 63.005 us
-    #20000   test = 1'b1;      // 83.005 us
-    #20000   test = 1'b0;      // 103.005 us
-    #10000   test_b = 1'b1;    // 113.005 us
-    #5000    test = 1'b1;      // 118.005 us
-    #25000   test = 1'b0;      // 143.005 us
-    #15000   test_b = 1'b0;    // 158.005 us
-    #5000    rst_n = 1'b0;     // 163.005 us
-    #2000    rst_n = 1'b1;     // 165.005 us
+    #27000   chop_en = 1'b0;   // 28.005 us
+    #15000   chop_en = 1'b1;   // 43.005 us
+    #20000   test = 1'b1;      // 63.005 us
+    #20000   test = 1'b0;      // 83.005 us
+    #10000   test_b = 1'b1;    // 93.005 us
+    #5000    test = 1'b1;      // 98.005 us
+    #20000   test = 1'b0;      // 118.005 us
+    #15000   test_b = 1'b0;    // 133.005 us
+    #5000    rst_n = 1'b0;     // 138.005 us
+    #2000    rst_n = 1'b1;     // 140.005 us
   end
 
   initial begin

@@ -1132,9 +1132,10 @@ benches/interface.sp: chop_ctrl as its hd cells into chopdrv, each of chopdrv's 
 CFIA's switch devices on it (cells/cfia.spice's sizes, their channels on DC sources at the channel's
 operating point: CH1 at V_clamp, CH2 at VDD/2, CH3 at 0.46 V, CH4 at VDD - 0.57 V, from an operating
 point of the analog core with phase A held at the three corners) and the 20 fF wire estimate; the pins as
-the rig drives them. The sequence (185 us): reset, start, 45 % duty for 5 clock cycles, a stop, a start,
-hold A, hold B, a start from B and a reset while in B; it ends before VALID's 66th edge, so VALID must stay
-low (its rise on transistors is the power-up bench's). tb/interface_ref.sv runs the RTL under the same
+the rig drives them. The sequence (160 us): reset, start, 45 % duty for 3 clock cycles, a stop, a start,
+hold A, hold B, a start from B and a reset while in B, each mode entered where running would have toggled
+PH the other way and held for three edges; it ends before VALID's 66th edge, so VALID must stay
+low (its count is the logic bench's, on the RTL and on the gate netlist). tb/interface_ref.sv runs the RTL under the same
 pins and writes benches/interface_expected.txt (make interface-ref; the logic bench fails while a fresh one
 differs); measure/interface.py compares the run's waveform with it.
 
@@ -1157,9 +1158,11 @@ differs); measure/interface.py compares the run's waveform with it.
     at most 200 ns in place of 50 ns saved 4 %). Fix: the sequence shortened to 185 us (every mode change
     three edges after the last one settles, 5 cycles of 45 % duty in place of 16, no VALID rise) and
     device bypass (`.options bypass=1`: the 60 us piece 23.1 s); the switches' gates as their measured
-    capacitances (78-313 fF a line at tt) saved a further 9 % only and were not taken. A run now takes
-    66-75 s of CPU at the three corners with mismatch, six at once on 8 cores (signoff sim ... interface
-    --samples 2 at each corner, all met): about 6,000 core-seconds for the 90 runs.
+    capacitances (78-313 fF a line at tt) saved a further 9 % only and were not taken. A run of 185 us
+    took 66-75 s of CPU at the three corners with mismatch, six at once on 8 cores (signoff sim ...
+    interface --samples 2 at each corner), but 103 s on average in the CI run of commit c6a9201 (9,279
+    core-seconds for the 90 runs, eight or more at once), 60 % of that run's spec check. The sequence
+    was then cut to 160 us (3 cycles of 45 % duty, each mode held for three edges).
 12. **reltol 1e-3 let a synchroniser take a pin one edge early.** To save more, the interface deck was run
     with ngspice's default reltol 1e-3 in place of the configuration's 1e-4 (trtol=1 kept): the 60 us piece
     fell to 17.2 s, but the whole sequence at tt gave phase_errors = 12: PH stopped one edge early after the
@@ -1178,6 +1181,20 @@ differs); measure/interface.py compares the run's waveform with it.
     the fault the CFIA's gain in the channel (7.6) is not its block bench's (5.99). The row then failed as
     "not measured", for the wrong reason. Fix: the noise step compares with the channel run's
     transimpedance; the patched copy then gives sfdr 17.75 dB (82.61 unpatched) and the agreement 22.9 %.
+15. **A hold race in chop_ctrl's synchronisers on CLK_CHOP's own edge.** In the CI run of commit c6a9201
+    the interface bench found phase errors in 8 of its 90 runs: tt samples 19 and 24, fast_hot samples 7,
+    10, 14, 17, 19 and 24 (3 or 21 errors each; slow_cold none). In tt sample 24 the stop acted one edge
+    early (PH missed its toggles at 52 and 57 us); in the others "hold A" and "hold B" moved by an edge. The
+    same runs without device bypass gave the same errors (21, 3, 21 for tt 19, tt 24 and fast_hot 7), so
+    bypass is not the cause; with CLK_CHOP's edges 0.5 ns in place of the rig's 5 ns, tt samples 19 and 24
+    were clean. Cause: the synthesised netlist has no clock buffer, so the pin's 5 ns edge reaches all 15
+    flip-flops directly, and with mismatch a second synchroniser stage can switch after its first stage's
+    new output has arrived at the same edge: a hold race, commoner at fast_hot where clock-to-Q is
+    shortest. The stock flow's clock tree gives every flip-flop one sharp edge (its hold slack, 0.21 ns,
+    is on that tree), but the simulated netlist had none. Fix: rtl/synth.tcl puts CLK_CHOP through one
+    sky130_fd_sc_hd__clkbuf_8 to every flip-flop's CLK (yosys clkbufmap; 39 cells, 592 transistors); the
+    eight runs of the 185 us sequence, repeated with it, gave phase_errors = 0 each (ph_first_us
+    10.9976-10.9981).
 
 The real-number model's own notes (its headstage's pole pair, the ripple's fit, the noise fit) are in
 "The real-number model", section "Design notes of the model".
@@ -1227,6 +1244,37 @@ Failures met while building it:
 3. The first cut of the merge read a MOSFET line with three nets as a kept subcircuit line (its model
    was not the fifth word), so a garbled finger would have passed unmerged. Found by its test; fix: any
    X line that names a kit MOSFET model is read as a finger, and must have four nets.
+
+
+## The residual offset's spread with the merged extraction (open)
+
+In the CI run of commit c6a9201 the offset row (30 samples a corner, analog core, merged CFIA) read 3 sigma
+about the mean -3.57 ... 2.36 pA at tt, -4.22 ... 3.71 at slow_cold (missed) and -3.55 ... 0.67 at fast_hot,
+wider than the flat extraction's runs before (tt -2.27 ... 1.23). One sample makes most of it: sample 12
+reads -5.08 / -5.98 / -4.40 pA at tt / slow_cold / fast_hot, and its OUT ripple is the largest at every
+corner (52.5 / 46.7 / 66.3 mV); without it slow_cold's other 29 lie within -1.51 ... 1.49 pA. The merge
+itself is not the cause: the kit's mismatch is AGAUSS/sqrt(l w mult), which m = mult = N keeps, and the
+ripple's spread (the CFIA's raw chopped offset) is as before (tt lowest / mean / highest 12.9 / 25.0 /
+52.5 mV against 12.3 / 23.0 / 43.5); the draws differ, and this set holds a large one. What was measured
+(tt unless said; runs of CI's decks with signoff's start-up file, scratch copies otherwise):
+- Over the 30 samples at each corner the residual falls with the ripple's square: res_pa = 0.25 -
+  0.0012 pA/mV^2 x ripple^2 at tt (-0.0020 at slow_cold, -0.00057 at fast_hot), correlation of res_pa
+  with the ripple -0.65 at every corner; what is left has sigma 0.67 / 0.87 / 0.51 pA.
+- Injected on the schematic CFIA with no mismatch (res_pa -0.231): Gm1's gate offset of -4 / -2 / +2 /
+  +4 mV (ripple 27 mV at 4) moves it by -0.015 / +0.001 / +0.002 / -0.012 pA; a gate offset on one
+  load-mirror device (XMLb) of +-0.5 / +-1 mV by -0.075 / -0.33 pA for either sign; CH1's switch S1b's
+  gate by +-35 mV by +-0.005 pA.
+- In one mismatch draw (sample 12's deck without signoff's start-up file: res_pa -1.65, ripple 41.6 mV),
+  removing the transistor mismatch of one block at a time (the same draws kept for the rest) leaves
+  -0.27 pA without the CFIA's, and -1.65 +- 0.02 pA without any other block's; removing it from one CFIA
+  device at a time moves it most for the load mirror's XMLb (+1.73 pA), the fold's sinks on fa (+0.99
+  pA, ripple down to 22.8 mV) and fb (+0.58 pA), at most 0.30 pA for each of the other 52.
+- The mirror's gate node x does not step between the phases (0.06 mV in sample 12).
+So the residual goes with minus the square of the chopped current mismatch in the fold's sinks and the
+load mirror, the devices that CH3 and CH4 chop as currents, and not with the input pair's offset, which the
+same loop chops with no such term. The path from that mismatch to a DC error is not isolated yet (the
+next step: the current into OC over one period in sample 12, split at CH4's overlap and at P2). The rows
+offset and offset_duty45 stay open at slow_cold with these figures.
 
 ## The CFIA's gain against V_clamp (the design review of the landed logic, RL-6)
 
@@ -1314,6 +1362,12 @@ devices at L = 1 hold the gain but need that headroom too (entries 20 and 21).
    reading is still 36 nA off its final value 320 us after the supply is final, with the electrode
    1.15 V off V_clamp on the way (reported, row powerup_outside). A supply-good start for the ready timer
    was not built.
+5. **A held PH source that still cut the time step.** rig_core held PH with a pulse of zero height
+   ({chop} = 0), whose edges every 5 us are still breakpoints: after each one ngspice restarts from a tiny
+   step, so stepmem's 40 ms on the core took 175,603 time points and 325 s at tt (the same with a largest
+   step of 20 us in place of 5). Fix: held, the pulse's first edge moves to 1 s, past every run; stepmem
+   then takes 28 s at tt with the same figures to 0.0002 pA (step_mem_pa 0.0847 against 0.0848 pA;
+   `signoff sim signoff/clamp.toml stepmem --corner tt`, merged extraction).
 
 ## The model bench on the analog core
 
