@@ -154,12 +154,13 @@ def binary_raw(path):
 
 def ripple():
     columns = binary_raw(one("clamp.sim.*/spec/offset/tt*/ripple.raw"))
-    pairs = [(t, v) for t, v in zip(columns["time"], columns["rd"]) if 22e-6 <= t <= 42e-6]
+    # the offset bench's read window: two whole chopper periods after one of settling (analog core)
+    pairs = [(t, v) for t, v in zip(columns["time"], columns["rd"]) if 15e-6 <= t <= 35e-6]
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot([t * 1e6 for t, _ in pairs], [v * 1e3 for _, v in pairs])
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUT - VMID (mV)")
-    ax.set_title("OUT ripple, two chopper periods, tt, no mismatch\n(extracted CFIA, offset bench)")
+    ax.set_title("OUT ripple, two chopper periods, tt, no mismatch\n(merged-extracted CFIA, offset bench, analog core)")
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "ripple.png"), dpi=90, metadata=TAG)
