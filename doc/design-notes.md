@@ -1252,8 +1252,8 @@ In the CI run of commit c6a9201 the offset row (30 samples a corner, analog core
 about the mean -3.57 ... 2.36 pA at tt, -4.22 ... 3.71 at slow_cold (missed) and -3.55 ... 0.67 at fast_hot,
 wider than the flat extraction's runs before (tt -2.27 ... 1.23). One sample makes most of it: sample 12
 reads -5.08 / -5.98 / -4.40 pA at tt / slow_cold / fast_hot, and its OUT ripple is the largest at every
-corner (52.5 / 46.7 / 66.3 mV); without it slow_cold's other 29 lie within -1.51 ... 1.49 pA. The merge
-itself is not the cause: the kit's mismatch is AGAUSS/sqrt(l w mult), which m = mult = N keeps, and the
+corner (52.5 / 46.7 / 66.3 mV); without it slow_cold's other 29 lie within -1.51 ... 1.49 pA. Nothing
+here points at the merge: the kit's mismatch is AGAUSS/sqrt(l w mult), which m = mult = N keeps, and the
 ripple's spread (the CFIA's raw chopped offset) is as before (tt lowest / mean / highest 12.9 / 25.0 /
 52.5 mV against 12.3 / 23.0 / 43.5); the draws differ, and this set holds a large one. What was measured
 (tt unless said; runs of CI's decks with signoff's start-up file, scratch copies otherwise):
@@ -1270,11 +1270,33 @@ ripple's spread (the CFIA's raw chopped offset) is as before (tt lowest / mean /
   device at a time moves it most for the load mirror's XMLb (+1.73 pA), the fold's sinks on fa (+0.99
   pA, ripple down to 22.8 mV) and fb (+0.58 pA), at most 0.30 pA for each of the other 52.
 - The mirror's gate node x does not step between the phases (0.06 mV in sample 12).
-So the residual goes with minus the square of the chopped current mismatch in the fold's sinks and the
-load mirror, the devices that CH3 and CH4 chop as currents, and not with the input pair's offset, which the
-same loop chops with no such term. The path from that mismatch to a DC error is not isolated yet (the
-next step: the current into OC over one period in sample 12, split at CH4's overlap and at P2). The rows
-offset and offset_duty45 stay open at slow_cold with these figures.
+- Sample 12 itself (CI's deck with signoff's start-up file, tt, -5.08 pA): without the CFIA's transistor
+  mismatch it reads -0.31 pA (ripple 13.2 mV), without any other block's -5.04 ... -5.08; one CFIA device
+  at a time, the largest moves are the load mirror's XMLb (+3.92 pA, to -1.16) and the fa sink XMSa
+  (+3.01 pA, to -2.07, ripple down to 27.4 mV), then XMLa +0.80, XMSb +0.56, Gm2's device on fa +0.53.
+- On the schematic CFIA with no mismatch, gate offsets on the fa sink XMSa (v_s) and the mirror's XMLb
+  (v_m) together, res_pa at tt:
+
+  | v_s \ v_m | -1 mV | 0 | +1 mV |
+  |---|---|---|---|
+  | -2 mV | -13.54 | -5.24 | +2.48 |
+  | 0 | -0.56 | -0.22 | -0.56 |
+  | +2 mV | +5.68 | -1.07 | -8.56 |
+
+  The sink's offset alone gives a large ripple (121 mV at 2 mV) but only -1.0 ... -5.0 pA; with the
+  mirror's it gives a product term of about -3.8 pA per mV x mV, of either sign.
+The reading of these figures (no run yet splits the current into OC over a period to show it): the
+residual is a product of two chopped errors, the fold's current mismatch (the sinks', chopped by
+CH3), which the loop cancels only as it settles after each swap (OUT's square wave recovers with about 1 us
+in each 5 us half period), and the load mirror's ratio error, which CH4 swaps in step with it; in both
+phases their product has one sign, so it is DC at OC that no chopper removes. The mirror's own mismatch
+current times its own ratio error gives the even term (-0.33 pA per mV^2). With the devices' spreads
+(one device's delvto sigma 0.15 mV for a sink, 0.38 mV for a mirror device) the product alone is about
+0.4 pA rms, with the long tails of a product of two normal draws, which sample 12 is. What would mend it:
+a mirror of smaller ratio error (larger area, or degeneration), sinks of smaller current mismatch, or a
+faster settling of the CFIA's loop after each swap (its phase margin is 87-89 deg, so f_u has room); each
+is a change of the drawn CFIA and was not made here. The rows offset and offset_duty45 stay open at
+slow_cold with these figures.
 
 ## The CFIA's gain against V_clamp (the design review of the landed logic, RL-6)
 
