@@ -9,7 +9,7 @@ run's figure.
 Severity: **high**, a row of the specification would be missed or a figure would be wrong; **medium**,
 a margin is thin or a check could pass wrongly; **low**, a statement or the project's time.
 
-Figures are from the closing CI run, commit 4eb8431 (``.ci/run`` on a clean clone with an empty HOME,
+Figures are from the closing CI run, commit 0a584c2 (``.ci/run`` on a clean clone with an empty HOME,
 23 December 2026: ``signoff run signoff/clamp.toml`` and ``signoff run signoff/cfia.toml``), given as tt /
 slow_cold / fast_hot, unless the row says otherwise. View: the CFIA as the project's merged extraction
 of its drawing (Magic, capacitance only, parallel fingers as one instance of m = mult = N), every other
@@ -98,7 +98,7 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - low
      - the benches shortened to their figures; merged extraction; the analog core with PH from a source in the statistical benches
      - CI's wall time and core-seconds by bench ("CI time")
-     - CI 2121 s (35.4 minutes) against the aim of 30: missed, pending (ci-time); interface bench 7,913 of 15,237 core-seconds
+     - CI 1768 s (29.5 minutes) against the aim of 30 (2121 s in the run before, the same benches); interface bench 6,574 of 12,337 core-seconds
    * - DR-13 clamp step saturates the headstage
      - 3.2 pC into 0.4 pF: hs_opamp rails, the CFIA winds up
      - medium
@@ -188,7 +188,7 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - medium
      - merged extraction (m = mult = N); the statistical benches on the analog core; the interface bench on the switches' load
      - CI's wall time by bench ("CI time")
-     - CI 2121 s (35.4 minutes) against the aim of 30: missed, pending (ci-time); interface bench 7,913 of 15,237 core-seconds
+     - CI 1768 s (29.5 minutes) against the aim of 30 (2121 s in the run before, the same benches); interface bench 6,574 of 12,337 core-seconds
    * - RL-5 the fault that moves a model figure is not in CI
      - rd_short with release = true
      - medium

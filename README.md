@@ -56,7 +56,7 @@ plain ngspice decks in `benches/`; the measurement code is in `measure/`, with i
 
 ## Results
 
-From the CI run of commit 4eb8431 (`.ci/run` on a clean clone with an empty HOME, 23 December 2026: `make
+From the CI run of commit 0a584c2 (`.ci/run` on a clean clone with an empty HOME, 23 December 2026: `make
 test`, that is the tests, then `signoff run` of signoff/cfia.toml and of signoff/clamp.toml side by
 side). Every transistor figure is ngspice on the kit's models with the CFIA merged-extracted and every
 other block on its schematic; the view column says whether the analog core (PH from a source) or the
@@ -89,8 +89,9 @@ of 30 fixed-seed mismatch samples.
 The closing run's verdicts: **SIGNOFF OPEN** on signoff/clamp.toml (not signed off: every row that failed
 is on the pending list, `signoff/pending`: the residual offset and its 45 % case at slow_cold, where one
 mismatch sample of 30 reads −5.98 pA, and the project's CFIA gain row at slow_cold and fast_hot) and
-**SIGNOFF PASS** on signoff/cfia.toml. Only SIGNOFF PASS is signed off. CI took 2121 s (35.4 minutes),
-over its aim of 30 (pending, ci-time; "CI time").
+**SIGNOFF PASS** on signoff/cfia.toml. Only SIGNOFF PASS is signed off. CI took 1768 s (29.5 minutes),
+within its aim of 30; the run before it, of the same benches (commit 4eb8431, the same figures), took
+2121 s ("CI time").
 
 Planted faults (signoff's faults check, each on a patched copy in the same run): R_f with a segment left
 out (hsrf bench, rf_value_tt), the drawn CFIA's gate pair swapped (signoff/cfia.toml, caught by LVS),

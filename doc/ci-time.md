@@ -8,36 +8,39 @@ faults), the two side by side. CI aims at 30 minutes on 8 cores; its hard limit 
 
 ## The closing run
 
-CI run of commit 4eb8431 (`.ci/run` on a clean clone with an empty HOME, 23 December 2026, 8 cores): **2121 s (35.4 minutes)**
-from `make test`'s start to its end, against the aim of 30 minutes: missed (signoff/pending, ci-time).
-signoff/cfia.toml took about 3 minutes beside the other configuration (its spec check 93 s);
-signoff/clamp.toml's spec check took 1944 s and its faults check 146 s after it (the R_d fault's build and
-three model runs most of it). Both verdicts: SIGNOFF PASS for cfia, SIGNOFF OPEN for clamp (every row that
-failed is on the pending list).
+CI run of commit 0a584c2 (`.ci/run` on a clean clone with an empty HOME, 23 December 2026, 8 cores):
+**1768 s (29.5 minutes)** from the script's start to its end, within the aim of 30 minutes, with no
+margin to speak of. signoff/cfia.toml took about 2.5 minutes beside the other configuration (its spec
+check 92 s); signoff/clamp.toml's spec check took 1573 s and its faults check 163 s after it (the R_d
+fault's build and three model runs most of it). Verdicts: SIGNOFF PASS for cfia, SIGNOFF OPEN for clamp
+(every row that failed is on the pending list).
 
-The same decks ran up to twice as long a run in this CI run as in the one before it on the same machine
-(commit c6a9201, 35.4 minutes with other runs beside it: offset 1,393 against 1,978 core-seconds here,
-step 970 against 1,524, clamp 354 against 722), so a figure here is good to about a factor of 1.5.
+The run before it, of commit 4eb8431 (the same benches and circuits; the later commits changed documents
+and the pending list's text only, and every figure came out the same), took **2121 s (35.4 minutes)**:
+its spec check 1944 s, the same decks up to 1.4 times as long a run (interface 7,913 against 6,574
+core-seconds, offset 1,978 against 1,604, clamp 722 against 509). The run of commit c6a9201 before that
+was slowed by other runs beside it. On this machine CI's time varies by about a fifth between runs of
+the same code, so 30 minutes is met in one run and missed in another.
 
 ## Budget and measured core-seconds by bench
 
 The budget was set before the work on the views, from about 5 s of CPU a chopper period for the analog
 core and 20 for the whole channel, at the three corners with trtol=1. Measured: the closing CI run's
-signoff/clamp.toml, each run's deck written to its log closed (for a command bench, its folder's first
+signoff/clamp.toml (commit 0a584c2), each run's deck written to its log closed (for a command bench, its folder's first
 to last file written), summed over its runs; runs were eight or more at once on 8 cores, so a figure is
 wall time per run and slightly above its CPU time.
 
 | bench | view | runs | budget (core-s) | measured (core-s) |
 |---|---|---|---|---|
-| offset | core | 90 | 3200 | 1978 |
-| step | core | 30 | 2700 | 1528 |
-| inl | core | 6 | 1650 | 1074 |
-| interface | chop_ctrl, chopdrv, switches | 90 | 1000 | 7913 |
-| clamp | channel | 3 | 750 | 722 |
-| model | core and blocks | 3 | 600 | 212 |
-| cfia, powerup, stepmem, ocslope | | 16 | 1500 | 1350 |
-| the rest (ac, chopdrv, flow, hs, hsrf, logic, noise, power, stab, startup, vmid) | | 27 | 700 | 461 |
-| in all | | 265 | 11,900 | 15237 |
+| offset | core | 90 | 3200 | 1604 |
+| step | core | 30 | 2700 | 1105 |
+| inl | core | 6 | 1650 | 933 |
+| interface | chop_ctrl, chopdrv, switches | 90 | 1000 | 6574 |
+| clamp | channel | 3 | 750 | 509 |
+| model | core and blocks | 3 | 600 | 181 |
+| cfia, powerup, stepmem, ocslope | | 16 | 1500 | 1078 |
+| the rest (ac, chopdrv, flow, hs, hsrf, logic, noise, power, stab, startup, vmid) | | 27 | 700 | 354 |
+| in all | | 265 | 11,900 | 12337 |
 
 ## Seconds per chopper period
 

@@ -4,7 +4,7 @@ Status: the CFIA is drawn (DRC clean, LVS matched) and simulated as the project'
 drawing (Magic, capacitance only, parallel fingers as one instance of m = mult = N); chop_ctrl is
 synthesised to the kit's hd cells and simulated as their transistors; every other block is a
 transistor-level schematic with junction areas. Figures are ngspice on the kit's models from the CI run of
-commit 4eb8431 (`.ci/run`, 23 December 2026) unless a line names another run; each row names its view:
+commit 0a584c2 (`.ci/run`, 23 December 2026) unless a line names another run; each row names its view:
 **core** is the analog core with PH driven from a bench source through 2 kΩ (no logic), **channel** the
 whole channel with chop_ctrl's transistors; rows marked *model* are the real-number model
 (model/clamp_model.sv) with parameters from the model bench's block runs at the same corner.
@@ -44,7 +44,7 @@ ranges" (run on Magic's flat extraction of the CFIA, before the merged netlist; 
 
 ## Electrical characteristics
 
-CI run of commit 4eb8431 (`signoff run signoff/clamp.toml`; the CFIA merged-extracted). 3 sigma: about the
+CI run of commit 0a584c2 (`signoff run signoff/clamp.toml`; the CFIA merged-extracted). 3 sigma: about the
 mean of 30 fixed-seed mismatch samples.
 
 | parameter | condition | view | tt | slow_cold | fast_hot | limit |
@@ -110,7 +110,7 @@ extraction passed; chopped gain 2.0000 / 2.0102 / 1.9909 (tt / slow_cold / fast_
 
 ## Curves
 
-All at tt from `make plots` (23 December 2026, commit 4eb8431: the ac, noise, inl and model benches, and
+All at tt from `make plots` (23 December 2026, commit 0a584c2: the ac, noise, inl and model benches, and
 the step and offset benches with no mismatch, each at tt; then doc/plots.py), on the analog core with PH
 from a bench source, the CFIA as its merged extraction and every other block on its schematic; the
 spectrum is the model's.
