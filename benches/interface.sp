@@ -18,7 +18,8 @@
 * Each mode is entered where running would have toggled PH the other way, and held for three edges.
 * The run ends at 160 us. VALID, which rises at the 66th edge of running (325 us), stays low throughout:
 * its count is the logic bench's, on the RTL and on the gate netlist (a 535 us run of this bench's first
-* sequence at tt, on transistors, had it 326.0 us after RST_N's release). The expected edges are the RTL's under the same pins (tb/interface_ref.sv writes
+* sequence at tt, on transistors and before chop_ctrl's clock buffer, had it 326.0 us after RST_N's
+* release). The expected edges are the RTL's under the same pins (tb/interface_ref.sv writes
 * benches/interface_expected.txt, make interface-ref); measure/interface.py compares this run's waveform
 * (interface.raw) with them and prints phase_errors, ph_first_us, ph_imbalance_ns, valid_us and
 * valid_errors.
@@ -26,8 +27,8 @@
 .include cells/chopdrv.spice
 * KLU: the same transient at about 0.7 of the time with the default solver (no .noise here, which KLU lacks).
 * Device bypass (a device whose terminal voltages moved less than the tolerances keeps its last currents):
-* a run of the first 185 us sequence at tt took 69 s of CPU in place of about 93 s, with the same edges. reltol stays the configuration's
-* 1e-4: with ngspice's default 1e-3 (and trtol=1), synchroniser stages took a pin one clock edge early at tt
+* a run of the first 185 us sequence at tt took 69 s of CPU in place of about 93 s, with the same edges.
+* reltol stays the configuration's 1e-4: with ngspice's default 1e-3 (and trtol=1), synchroniser stages took a pin one clock edge early at tt
 * (12 phase errors; design notes, the interface bench)
 .options klu
 .options bypass=1
@@ -36,7 +37,7 @@ vsup sup 0 {vdd}
 rsup sup vdd 1
 
 * ---- pins ----
-* CLK_CHOP: a 50 % clock, and under it a train of 16 pulses that takes each high time 0.25 us short in
+* CLK_CHOP: a 50 % clock, and under it a train of 3 pulses that takes each high time 0.25 us short in
 * cycles 3 .. 5 (the two sources' 5 ns ramps at 2.5 us cancel, so the clock falls once, at 2.25 us)
 vclk  clk0 0 pulse(0 {vdd} 2u 5n 5n 2.495u 5u)
 vc45  clk1 clk0 pulse(0 {-vdd} 19.25u 5n 5n 245n 5u 3)

@@ -40,7 +40,9 @@ XMNDB3 DB3 DB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 ad=0.1218 as=0.
 XMPDB3 DB3 DB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNDB4 DB DB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPDB4 DB DB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- outputs: each line has its own driver (N 1/0.15, P 2/0.15: ~0.2 ns edges into 60 fF)
+* ---- outputs: each line has its own driver (N 1/0.15, P 2/0.15). In the channel a line carries the CFIA's
+*      switch gates and its wire, 98-333 fF at tt (PAB and PBB the most); the interface bench gives 10-90 %
+*      rises of 0.61 ns on PA and PB and 0.96-1.02 ns on QA and QB at tt (PAB and PBB are not saved there)
 *      true lines take two inversions (small inverter + driver), complement lines one inversion behind an
 *      always-on TG that stands in for the small inverter's delay, so a line and its complement switch together
 *      PA = QBB = nA, PAB = QB = NOT nA, PB = QAB = nB, PBB = QA = NOT nB: the QA/QB overlap is the PA/PB dead time

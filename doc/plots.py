@@ -3,7 +3,7 @@
 Reads what `signoff sim` left under build/signoff: the ac bench's transimpedance (ac_tz.txt), the noise
 bench's phase-A spectra (noise_a.raw, with the chopped estimate's density made from them by
 measure/chopped_noise.py's own functions), the inl bench's points at both V_clamp ends (run.log), the step
-bench's waveforms (step.raw), the offset bench's OUT - VMID of one mismatch sample (ripple.raw) and the model
+bench's waveforms (step.raw), the offset bench's OUT - VMID with no mismatch (ripple.raw) and the model
 bench's SFDR record (sfdr.txt). Writes doc/img/*.png, each tagged in its metadata as made by this script.
 """
 import glob

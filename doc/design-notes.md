@@ -1102,7 +1102,8 @@ edge while running and goes to the held phase at the next edge otherwise (A for 
 B for "hold phase B"); chopdrv has no state and only turns PH into the two switch sets. The clock gate,
 chopdrv's clock, EN and reset outputs, and the copy of chopdrv's divider are gone; the ports are
 CLK RST_N CHOP_EN TEST TEST_B PH VALID. VALID counts 2 x 32 toggles of PH while running (32 whole periods
-of PH, 64 clock periods). Synthesised by Yosys to 38 hd cells (15 flip-flops), 572 transistors; PH is the
+of PH, 64 clock periods). Synthesised by Yosys to 38 hd cells (15 flip-flops), 572 transistors (39 and 592
+with the clock buffer of entry 15 below); PH is the
 Q of its own dfrtp_1. A pin's change acts at the third rising edge after it (two synchroniser stages and
 the register): from RST_N's release with CHOP_EN high, PH first toggles at the 3rd edge and VALID rises
 at the 66th. Logic bench (bash tb/run_logic.sh): failures = 0, unknown_outputs = 0 on the RTL and the
