@@ -1425,3 +1425,36 @@ of them. Figures from `signoff sim signoff/clamp.toml model --corner ...`, 23 De
    not a cubic, see the deck), the cfia deck changes sources with alter in place of alterparam and reset
    (a reset reads the netlist again, about 3 s), and every timing here is taken with signoff's start-up
    file.
+
+## The channel stuck after a saturating outward current
+
+**Failure.** At fast_hot, once the headstage had saturated with an outward current (OUT driven to VDD), the
+channel did not come back while an outward current was still flowing: VMID sat at 1.853 V, 87 % above
+VDD/2, OUT at 1.978 V, and the reading at (VDD − VMID)/25 MΩ ≈ 6.7 nA whatever the current was. Rows
+sat_* (benches overload and powerup_in, choppers held, merged extraction of the CFIA, `signoff sim
+signoff/clamp.toml overload powerup_in`), reading error against the known current in % of 20 nA:
+
+| case | fast_hot | ff, 1.62 V, 85 °C | tt, slow_cold, every inward case |
+|---|---|---|---|
+| model cell, 0.42 → 0.58 V clamp step, 10 nA outward membrane current | −50.3 % (VMID +87.2 %) | −58.0 % (+87.7 %) | within ±1.2 % |
+| input overload (10 nA, 100 nA for 20 µs, 10 nA) | −16.3 % (+87.2 %) | −23.7 % (+87.7 %) | within ±0.4 % |
+| power-up in the datasheet's sequence, 10 nA at IN | −16.3 % (+87.2 %) | −23.7 % (+87.7 %) | within ±0.6 % |
+
+No bench had combined a saturated headstage with an outward current afterwards: the powerup bench runs
+with no input current, the step bench with no cell, the clamp bench from an operating point at each level,
+and the vmid bench loads VMID with a divider and ±1 µA only.
+
+**Cause, with figures** (scratch bench of the input-overload case on the schematic, fast_hot, choppers held
+in phase A, device currents by name). In phase A the two CH2 PMOS halves XS2cp (OUT → divider top b) and
+XS2dp (divider top a, at OUT → VMID) are off, gate at VDD. With OUT at 1.978 V they carried 4.91 and
+4.88 µA into the VMID side in the stuck state, while vmid's MO (the follower's only pull-up path, class A)
+carried 2 nA and its sink MK 3.1 µA: the leak is what holds VMID up. An injected static sink of 45 µA on
+VMID (an ideal source, scratch) kept VMID at 0.988 V during the overload, with the same two halves then
+leaking 18.5 and 18.3 µA at V_SD ≈ 1 V, and the channel recovered to VMID 0.984 V and OUT 1.1685 V, the
+10 nA reading. Device alone (scratch .op, fast_hot): one half, pfet_01v8_lvt 10 × 17/0.35, gate and source
+at 1.98 V, drain at 0.99 V, leaks 19.0 µA, its V_th is 0.119 V there (DIBL at L = 0.35); 0.096 µA at tt;
+L = 0.5 gives 1.57 µA, L = 1 0.15 µA, the standard pfet_01v8 at L = 0.35 12 pA. The NMOS halves leak
+0.1 µA at fast_hot (the inward direction, which vmid's pull-up sources), so the inward cases pass.
+
+Once VMID has risen, the CFIA loop needs OUT = VMID + 2(HS − VCLAMP_S), above VDD, so OUT stays at the
+rail and keeps the leak on: the state holds until 2 R_f I_M falls below VDD − VMID.
