@@ -1,6 +1,8 @@
 * vmid: VMID/VDD with CH2's divider and +-1 uA load, the follower's phase margin, supply current
 * x1..x3: vmid with its loads (300 kohm res_high_po to VSS, as CH2's divider, plus 0, +1 uA drawn, -1 uA
 * pushed); IB fed 5 uA as the bias block does (an ideal source stands in for the bias outputs here).
+* x5: the divider and 50 uA pushed into VMID: what CH2's two off PMOS halves leak into the VMID side while the
+* headstage holds OUT at VDD (2 x 18.4 uA at fast_hot with VMID held), with a third to spare; vmid_sink_err_pct.
 * x4: the same with 0 external load, for Tian's loop injection: vx sits across the cell's loop-break
 * resistor (VMID to the follower's inverting input FB), ix injects at FB; DC path kept (vx = 0 V DC).
 .subckt cdiv TOP VSS
@@ -16,16 +18,20 @@ ib1 vdd b1 5u
 ib2 vdd b2 5u
 ib3 vdd b3 5u
 ib4 vdd2 b4 5u
+ib5 vdd b5 5u
 x1 m1 b1 vdd 0 vmid
 x2 m2 b2 vdd 0 vmid
 x3 m3 b3 vdd 0 vmid
 x4 m4 b4 vdd2 0 vmid
+x5 m5 b5 vdd 0 vmid
 xd1 m1 0 cdiv
 xd2 m2 0 cdiv
 xd3 m3 0 cdiv
 xd4 m4 0 cdiv
+xd5 m5 0 cdiv
 il2 m2 0 1u
 il3 0 m3 1u
+il5 0 m5 50u
 * Tian's injection on x4
 vx x4.fb m4 dc 0 ac 0
 ix 0 x4.fb dc 0 ac 0
@@ -38,7 +44,8 @@ let e3 = 100*(v(m3)/{vdd} - 0.5)/0.5
 let vmid_err_pct = max(abs(e2), abs(e3))
 echo "note: err no-load $&e1 pct, +1uA drawn $&e2 pct, 1uA pushed $&e3 pct"
 let idd_ua = -i(vs2)*1e6
-print vmid_err_pct idd_ua
+let vmid_sink_err_pct = 100*(v(m5)/{vdd} - 0.5)/0.5
+print vmid_err_pct idd_ua vmid_sink_err_pct
 * Tian: run 1 voltage injection, run 2 current injection at FB
 alter vx acmag=1
 alter ix acmag=0

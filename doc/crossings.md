@@ -9,8 +9,10 @@ crossings/crossings.toml; the run is
     make crossings
     # = signoff sim crossings/crossings.toml hs hsrf cfia vmid startup chopdrv stab --corner <the eight> -j 2
 
-Two runs made the figures, both ngspice on the kit's models:
-- the rows of the benches hs, hsrf, vmid, startup and chopdrv: that command, run on 22 December 2026 on
+Three runs made the figures, all ngspice on the kit's models:
+- the rows of the vmid bench: rerun on vmid's NMOS-output follower by `signoff sim crossings/crossings.toml
+  vmid --corner <the eight> -j 8` (23 December 2026);
+- the rows of the benches hs, hsrf, startup and chopdrv: that command, run on 22 December 2026 on
   the cells of commit 74a4442 (schematics; the fifth-cut CFIA was then written with whole device widths and
   estimated wire loads, before it was drawn; none of these benches holds the CFIA);
 - the rows of the benches cfia and stab: rerun on the drawn CFIA, its extraction (Magic, capacitance only)
@@ -52,9 +54,10 @@ signoff/clamp.toml; "–" has no row.
 | cfia | cfia + outbuf idd_ua | ≤ 370 | 307.2 | 307.1 | 303.5 | 303.4 | 305.6 | 305.5 | 306.4 | 306.2 |
 | cfia | PA/PB dead time dead_ab_ns | 2–8 | 6.16 | 6.19 | 4.62 | 4.62 | 2.82 | 2.82 | 6.39 | 6.39 |
 | cfia | QA/QB overlap overlap_ab_ns | 2–8 | 6.19 | 6.22 | 4.75 | 4.75 | 2.86 | 2.86 | 6.57 | 6.57 |
-| vmid | VMID error vmid_err_pct | ±1 | 0.066 | 0.066 | 0.092 | 0.092 | 0.060 | 0.060 | 0.079 | 0.079 |
-| vmid | follower phase margin pm_vmid_deg | ≥ 55 | 71.96 | 71.96 | 66.05 | 66.05 | 71.48 | 71.48 | 69.01 | 69.01 |
-| vmid | idd_ua | ≤ 20 | 14.22 | 14.22 | 15.77 | 15.77 | 15.45 | 15.45 | 15.74 | 15.74 |
+| vmid | VMID error vmid_err_pct | ±1 | 0.072 | 0.072 | 0.067 | 0.067 | 0.051 | 0.051 | 0.107 | 0.107 |
+| vmid | VMID error with 50 µA pushed in, vmid_sink_err_pct | ±1 | 0.521 | 0.521 | 0.763 | 0.763 | 0.394 | 0.394 | 0.622 | 0.622 |
+| vmid | follower phase margin pm_vmid_deg | ≥ 55 | 72.97 | 72.97 | 73.01 | 73.01 | 77.35 | 77.35 | 66.10 | 66.10 |
+| vmid | idd_ua | ≤ 20 | 14.75 | 14.75 | 17.73 | 17.73 | 16.90 | 16.90 | 16.43 | 16.43 |
 | startup | settle_us | ≤ 50 | 0.61 | 0.61 | 0 | 0 | 0 | 0 | 0 | 0 |
 | startup | start-up branch istart_pct | ≤ 1 | 0.058 | 0.058 | 0.235 | 0.235 | 0.908 | 0.908 | 0.142 | 0.142 |
 | startup | reference iref_ua | 3.5–6.5 | 4.278 | 4.278 | 5.765 | 5.765 | 4.366 | 4.366 | 5.949 | 5.949 |

@@ -1436,7 +1436,7 @@ signoff/clamp.toml overload powerup_in`), reading error against the known curren
 
 | case | fast_hot | ff, 1.62 V, 85 °C | tt, slow_cold, every inward case |
 |---|---|---|---|
-| model cell, 0.42 → 0.58 V clamp step, 10 nA outward membrane current | −50.3 % (VMID +87.2 %) | −58.0 % (+87.7 %) | within ±1.2 % |
+| model cell, 0.42 → 0.58 V clamp step, 10 nA outward membrane current | −50.3 % (VMID +87.2 %) | −58.0 % (+87.7 %) | within ±0.9 % |
 | input overload (10 nA, 100 nA for 20 µs, 10 nA) | −16.3 % (+87.2 %) | −23.7 % (+87.7 %) | within ±0.4 % |
 | power-up in the datasheet's sequence, 10 nA at IN | −16.3 % (+87.2 %) | −23.7 % (+87.7 %) | within ±0.6 % |
 
@@ -1447,8 +1447,8 @@ and the vmid bench loads VMID with a divider and ±1 µA only.
 **Cause, with figures** (scratch bench of the input-overload case on the schematic, fast_hot, choppers held
 in phase A, device currents by name). In phase A the two CH2 PMOS halves XS2cp (OUT → divider top b) and
 XS2dp (divider top a, at OUT → VMID) are off, gate at VDD. With OUT at 1.978 V they carried 4.91 and
-4.88 µA into the VMID side in the stuck state, while vmid's MO (the follower's only pull-up path, class A)
-carried 2 nA and its sink MK 3.1 µA: the leak is what holds VMID up. An injected static sink of 45 µA on
+4.88 µA into the VMID side in the stuck state, while vmid's pull-up MO carried 2 nA and its sink MK, a
+fixed copy of IB (class A in the sinking direction), 3.1 µA: the leak is what holds VMID up. An injected static sink of 45 µA on
 VMID (an ideal source, scratch) kept VMID at 0.988 V during the overload, with the same two halves then
 leaking 18.5 and 18.3 µA at V_SD ≈ 1 V, and the channel recovered to VMID 0.984 V and OUT 1.1685 V, the
 10 nA reading. Device alone (scratch .op, fast_hot): one half, pfet_01v8_lvt 10 × 17/0.35, gate and source
@@ -1458,3 +1458,58 @@ L = 0.5 gives 1.57 µA, L = 1 0.15 µA, the standard pfet_01v8 at L = 0.35 12 pA
 
 Once VMID has risen, the CFIA loop needs OUT = VMID + 2(HS − VCLAMP_S), above VDD, so OUT stays at the
 rail and keeps the leak on: the state holds until 2 R_f I_M falls below VDD − VMID.
+
+**What could be changed, measured before choosing** (scratch .op of one CH2 PMOS half, 10 × 17 µm wide):
+leak at fast_hot with V_SD = 0.99 V, and on-resistance at slow_cold with the source at 1.2 V and the gate
+at 0 V.
+
+| device | leak, fast_hot | R_on, slow_cold | leak × R_on |
+|---|---|---|---|
+| pfet_01v8_lvt, L = 0.35 (as drawn) | 19.2 µA | 46.5 Ω | 893 µA·Ω |
+| pfet_01v8_lvt, L = 0.5 | 1.57 µA | 70.3 Ω | 110 |
+| pfet_01v8_lvt, L = 0.75 | 0.33 µA | 108.6 Ω | 36 |
+| pfet_01v8_lvt, L = 1 | 0.15 µA | 144.4 Ω | 22 |
+| pfet_01v8, L = 0.15 | 0.77 µA | 70.3 Ω (469 Ω at 1.0 V) | 54 |
+
+A longer lvt half at the same R_on cuts the leak 8–40 times, but it redraws CH2 with 2–3 times the width
+and about five times the gate area, so five times the channel charge that steps OUT at every swap, and
+the row cfia_switch_resistance is already at 0.029 % of its 0.03 % at slow_cold; the standard-V_t device
+moves R_on by hundreds of ohms over OUT's range. So the drawn CFIA was left as it is and vmid was mended:
+the leak is a DC current that the exported reference must be able to take.
+
+**Fix (first attempt, taken): vmid's output stage sinks without a standing current.** The follower is now
+a PMOS-lvt input pair with an NMOS mirror load and an NMOS common-source output MN (3 units of the mirror's
+2/2) against a PMOS source MP of 6.25 µA: MP sources the divider's 3–4 µA and 1 µA drawn, and MN's gate
+rises with the loop's error, so it sinks what the loop asks: with the divider and 100 µA pushed in, VMID
+stays within 0.76 / 0.81 / 0.89 % of VDD/2 at tt / slow_cold / fast_hot (scratch dc sweep of the vmid
+bench's deck), and it passes 1 % at about 130 / 130 / 105 µA. The bias takes a quarter of IB
+into a PMOS diode for the tail and MP. Rows held (`signoff sim signoff/clamp.toml vmid`, schematic, tt /
+slow_cold / fast_hot): vmid_accuracy 0.075 / 0.072 / 0.081 % (0.068 / 0.066 / 0.089 before), vmid_phase_margin
+71.4 / 73.0 / 69.0° (69.6 / 72.0 / 67.4), vmid_supply 16.5 / 14.7 / 18.7 µA against 20 (15.6 / 14.2 /
+17.2). A new row, vmid_sink, holds VMID with the divider and 50 µA pushed in: +0.47 / +0.52 / +0.47 %
+against ±1 % (0.39–0.76 % at the eight crossings, `signoff sim crossings/crossings.toml vmid --corner
+...`); a third above the 37 µA that CH2 leaks at fast_hot. The stage-1 gain is about 73 V/V there: O1 rises
+0.33 V to carry 50 µA and VMID 4.5 mV (scratch .op at tt).
+
+In the channel, every sat_* row is met (`signoff sim signoff/clamp.toml overload powerup_in`, merged
+extraction; % of 20 nA, worst of both signs): the clamp step −0.20…+0.50 / +0.25…+0.31 / −0.34…+0.81 %,
+the input overload −0.33…+0.32 / −0.26…+0.21 / −0.40…+0.38 %, power-up −0.33…+0.32 / −0.11…+0.08 /
+−0.51…+0.54 % (tt / slow_cold / fast_hot), and at ff, 1.62 V, 85 °C −0.14…+0.40, −0.25…+0.19 and
+−0.37…+0.35 %; VMID within 0.035 % of VDD/2 in every window. These figures are with the choppers held, and
+most of each is the held gain, 0.6 % below the chopped one.
+
+**The same cases chopped** (scratch decks, outside CI: the overload deck with PH toggling every 5 µs from
+5 µs on, and the powerup_in deck with CLK_CHOP running at 200 kHz and read over 350–370 µs after RST_N's
+release, after VALID, which rose 327.0 µs after it; fast_hot, merged extraction; in brackets, the same
+decks on the earlier vmid): clamp step +0.17 % outward and +0.30 % inward (−50.4 %,
+VMID +87.3 %, and +0.30 %), input overload −0.11 and +0.08 % (−16.4 %, +0.08 %), power-up −0.22 and
++0.24 % (−16.4 %, VMID +87.2 %, and +0.24 %). Chopped, a run took 334–348 s (overload deck) and 538–560 s
+(power-up with the clock, whole channel) against about 20 s held, so CI runs them held.
+
+Also run after the change: the offset, step, noise, power, powerup, clamp, inl, stab, ac, stepmem, cfia and
+ocslope benches at the three corners (`signoff sim`, merged extraction; the model, interface and block
+benches ran in the closing CI run only): every row of theirs that was met still is;
+the residual offset's 3 sigma band at slow_cold moved from −4.22 … 3.71 to −4.08 … 3.57 pA (still pending),
+at tt to −3.50 … 2.32 and at fast_hot to −3.50 … 0.66 pA; noise 3.86 / 3.32 / 4.90 pA unchanged; power
+0.8705 mW.
+
