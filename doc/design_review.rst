@@ -2,14 +2,14 @@ Review table
 ============
 
 One row for each finding of the design reviews: the plan's (DR-1 to DR-13), the second round's (SR-1,
-SR-2), the first landing's (RV-1 to RV-8) and the landed logic's (RL-1 to RL-8). Each row gives the
-failing case, its severity, the fix or the reason for none, the test or run that covers it, and that
-run's figure.
+SR-2), the first landing's (RV-1 to RV-8), the landed logic's (RL-1 to RL-8) and the channel stuck after
+saturation (OV-1). Each row gives the failing case, its severity, the fix or the reason for none, the
+test or run that covers it, and that run's figure.
 
 Severity: **high**, a row of the specification would be missed or a figure would be wrong; **medium**,
 a margin is thin or a check could pass wrongly; **low**, a statement or the project's time.
 
-Figures are from the closing CI run, commit 0a584c2 (``.ci/run`` on a clean clone with an empty HOME,
+Figures are from the closing CI run, commit 2c09dfe (``.ci/run`` on a clean clone with an empty HOME,
 23 December 2026: ``signoff run signoff/clamp.toml`` and ``signoff run signoff/cfia.toml``), given as tt /
 slow_cold / fast_hot, unless the row says otherwise. View: the CFIA as the project's merged extraction
 of its drawing (Magic, capacitance only, parallel fingers as one instance of m = mult = N), every other
@@ -38,7 +38,7 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - high
      - VMID buffered by a follower inside vmid
      - vmid bench, 300 kOhm divider and 1 uA either way (row vmid_accuracy)
-     - 0.068 / 0.066 / 0.089 %
+     - 0.075 / 0.072 / 0.081 %
    * - DR-3 switch resistance over the signal range
      - CH2's TGs move 40-440 Ohm over OUT's range: about 0.1 % bow
      - high
@@ -80,7 +80,7 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - high
      - the pipette-offset null in the same sample, then (OUT - VMID)/25 MOhm
      - offset bench on the core, 30 samples a corner (rows offset, offset_duty45, headstage_offset)
-     - −3.57 … 2.36 / −4.22 … 3.71 / −3.55 … 0.67 pA (limit +-4): missed at slow_cold by one sample, pending (design notes, the residual offset's spread)
+     - −3.50 … 2.32 / −4.08 … 3.57 / −3.50 … 0.66 pA (limit +-4): missed at slow_cold by one sample, pending (design notes, the residual offset's spread)
    * - DR-10 start-up bench blind to a dead bias
      - a bias stuck at zero settles at once and passes
      - medium
@@ -98,13 +98,13 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - low
      - the benches shortened to their figures; merged extraction; the analog core with PH from a source in the statistical benches
      - CI's wall time and core-seconds by bench ("CI time")
-     - CI 1768 s (29.5 minutes) against the aim of 30 (2121 s in the run before, the same benches); interface bench 6,574 of 12,337 core-seconds
+     - CI 1849 s (30.8 minutes) against the aim of 30 (1768 and 2121 s in the runs before); interface bench 6,714 of 12,918 core-seconds
    * - DR-13 clamp step saturates the headstage
      - 3.2 pC into 0.4 pF: hs_opamp rails, the CFIA winds up
      - medium
      - both recover without latching; the step bench reads after saturation and recovery
      - step bench on the core, 10 samples a corner (rows clamp_step, step_settled); stepmem bench (row step_memory)
-     - shift worst 0.39 / 0.62 / 0.50 pA (limit 5); step_memory 0.085 / 0.106 / 0.093 pA
+     - shift worst 0.39 / 0.63 / 0.50 pA (limit 5); step_memory 0.085 / 0.105 / 0.093 pA
    * - SR-1 residual offset needs a 50 % clock
      - a 45 % CLK_CHOP gives unequal phases: an offset
      - high
@@ -146,7 +146,7 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - medium
      - cause found (CH2's PMOS channel charge onto OUT); the datasheet states the ripple with the filter it needs; the model carries it
      - offset bench ripple_mv, 30 samples a corner (row output_ripple, reported)
-     - ripple lowest / mean / highest 12.9, 25.0, 52.5 / 4.9, 17.7, 46.7 / 29.3, 41.0, 66.3 mV
+     - ripple lowest / mean / highest 12.6, 24.8, 51.3 / 4.6, 17.6, 45.1 / 29.0, 40.6, 65.4 mV
    * - RV-6 post-chopper cascodes' static offset
      - NMOS pair 1 and PMOS P2 after their choppers
      - high
@@ -164,7 +164,7 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - high
      - MOS resistors that .noise models; a bypass while the ready timer runs
      - noise bench (row tailf_thermal_noise); stepmem bench (row step_memory); powerup bench (rows powerup, powerup_slow_ramp)
-     - ratio 0.93 / 0.91 / 0.93; step_memory 0.085 / 0.106 / 0.093 pA; power-up 124 / 191 / 82 us
+     - ratio 0.93 / 0.91 / 0.93; step_memory 0.085 / 0.105 / 0.093 pA; power-up 126 / 192 / 82 us
    * - RL-1 latch nodes flip inside one step
      - offset sample 25 at fast_hot 402.9 pA with PA stuck low (default chgtol, trtol)
      - high
@@ -188,7 +188,7 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - medium
      - merged extraction (m = mult = N); the statistical benches on the analog core; the interface bench on the switches' load
      - CI's wall time by bench ("CI time")
-     - CI 1768 s (29.5 minutes) against the aim of 30 (2121 s in the run before, the same benches); interface bench 6,574 of 12,337 core-seconds
+     - CI 1849 s (30.8 minutes) against the aim of 30 (1768 and 2121 s in the runs before); interface bench 6,714 of 12,918 core-seconds
    * - RL-5 the fault that moves a model figure is not in CI
      - rd_short with release = true
      - medium
@@ -206,10 +206,16 @@ of 30 fixed-seed mismatch samples. Rows still missed are in signoff/pending with
      - high
      - the datasheet's sequence: RST_N low until the supply is final; VALID after 32 periods of PH
      - powerup bench on the channel: 10 us and 1 ms ramps (rows powerup, powerup_slow_ramp), RST_N high from the start (powerup_outside, reported)
-     - 124 / 191 / 82 us; 1 ms ramp 21 / 66 / 10 us (limit 320); outside 35960 / 1363 / −30216 pA
+     - 126 / 192 / 82 us; 1 ms ramp 19 / 66 / 12 us (limit 320); outside 35955 / 1362 / −30226 pA
    * - RL-8 start-up times stated from corrupted runs
      - "about 12 us" to chopdrv's first edge; the benches' claims of chopped periods before their windows
      - low
      - comments and design notes from runs with trtol=1
      - power and clamp benches print PH's first toggle; the interface bench holds it
      - 10.9978–10.9983 / 10.9984–10.9991 / 10.9976–10.9980 us after RST_N's release
+   * - OV-1 stuck after outward saturation
+     - fast_hot: CH2's off halves leak 37 uA into VMID, 1.85 V; reading 6.7 nA
+     - high
+     - vmid's NMOS output stage sinks it
+     - rows sat_*, vmid_sink
+     - errors ≤ 0.81 % of 20 nA; VMID ≤ 0.034 %

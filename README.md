@@ -56,7 +56,7 @@ plain ngspice decks in `benches/`; the measurement code is in `measure/`, with i
 
 ## Results
 
-From the CI run of commit 0a584c2 (`.ci/run` on a clean clone with an empty HOME, 23 December 2026: `make
+From the CI run of commit 2c09dfe (`.ci/run` on a clean clone with an empty HOME, 23 December 2026: `make
 test`, that is the tests, then `signoff run` of signoff/cfia.toml and of signoff/clamp.toml side by
 side). Every transistor figure is ngspice on the kit's models with the CFIA merged-extracted and every
 other block on its schematic; the view column says whether the analog core (PH from a source) or the
@@ -72,15 +72,20 @@ of 30 fixed-seed mismatch samples.
 | INL at V_clamp 0.42 / 0.58 V (≤ 0.15 %) | core | 0.021 / 0.039 % | 0.037 / 0.092 % | 0.136 / 0.066 % | met |
 | noise, 1 Hz–10 kHz, 20 pF, chopped .noise estimate (≤ 5 pA) | core, PH held | 3.86 pA | 3.32 pA | 4.90 pA | met |
 | .noise's transfer from IN at its own operating point (17.5–32.5 MΩ, project row) | core, PH held | 24.85 MΩ | 30.80 MΩ | 18.40 MΩ | met |
-| residual offset, 3 sigma about the mean (±4 pA) | core | −3.57 … 2.36 pA | −4.22 … 3.71 pA | −3.55 … 0.67 pA | pending at slow_cold (one sample of 30: −5.98 pA) |
-| residual offset with a 45 % clock (±4 pA) | core | −3.61 … 2.38 pA | −4.26 … 3.73 pA | −3.58 … 0.68 pA | pending at slow_cold (the same sample) |
-| clamp step, settled shift, worst of 10 samples (≤ 5 pA) | core | 0.39 pA | 0.62 pA | 0.50 pA | met |
-| power (≤ 1.3 mW at tt) | channel | 0.869 mW | – | – | met |
+| residual offset, 3 sigma about the mean (±4 pA) | core | −3.50 … 2.32 pA | −4.08 … 3.57 pA | −3.50 … 0.66 pA | pending at slow_cold (one sample of 30: −5.63 pA) |
+| residual offset with a 45 % clock (±4 pA) | core | −3.54 … 2.34 pA | −4.12 … 3.59 pA | −3.53 … 0.67 pA | pending at slow_cold (the same sample) |
+| clamp step, settled shift, worst of 10 samples (≤ 5 pA) | core | 0.39 pA | 0.63 pA | 0.50 pA | met |
+| power (≤ 1.3 mW at tt) | channel | 0.871 mW | – | – | met |
 | headstage phase margin (≥ 55°) | core | 68.8° | 74.4° | 58.0° | met |
 | CFIA loop phase margin (≥ 55°) | core | 88.0° | 88.7° | 87.0° | met |
 | SFDR, *model*, 18 nA at 1 kHz (≥ 55 dB) | model | 82.6 dB | 67.3 dB | 59.4 dB | met |
 | model agreement, *model* against transistors (≤ 1 %) | model, core | 0.015 % | 0.070 % | 0.015 % | met |
-| power-up, RST_N released after a 10 µs / 1 ms ramp (≤ 320 µs, project rows) | channel | 124 / 21 µs | 191 / 66 µs | 82 / 10 µs | met |
+| power-up, RST_N released after a 10 µs / 1 ms ramp (≤ 320 µs, project rows) | channel | 126 / 19 µs | 192 / 66 µs | 82 / 12 µs | met |
+| reading once the headstage has left saturation, a current still flowing, outward / inward, % of 20 nA (±2 %, project rows sat_*; choppers held): the model cell's 160 mV clamp step with 10 nA of membrane current | core | −0.20 / +0.50 % | +0.25 / +0.31 % | −0.34 / +0.81 % | met |
+| the same: input overload (10 nA, 100 nA for 20 µs, 10 nA) | core | −0.33 / +0.32 % | −0.26 / +0.21 % | −0.40 / +0.38 % | met |
+| the same: power-up in the datasheet's sequence with 10 nA at IN | channel, CLK_CHOP held | −0.33 / +0.32 % | −0.11 / +0.08 % | −0.51 / +0.54 % | met |
+| the same three at ff, 1.62 V, 85 °C | core, core, channel | – | – | −0.14 / +0.40, −0.25 / +0.19, −0.37 / +0.35 % | met |
+| VMID in those windows (±1 %, project rows) | as above | −0.026 % | −0.034 % | −0.016 % (−0.005 % at 1.62 V) | met |
 | interface: phase errors in 30 samples (0, project row) | chop_ctrl and chopdrv, switches as load | 0 | 0 | 0 | met |
 | CFIA chopped gain at V_clamp 0.42 / 0.58 V (2 ± 0.3 %, project row) | extracted CFIA | 1.9953 / 2.0045 | 1.9989 / 2.0102 | 1.9909 / 2.0016 | pending at slow_cold and fast_hot |
 | logic bench failures, reset test unknown outputs (0, 0) | Icarus, RTL and netlist | 0, 0 | – | – | met (no corner) |
@@ -88,10 +93,9 @@ of 30 fixed-seed mismatch samples.
 
 The closing run's verdicts: **SIGNOFF OPEN** on signoff/clamp.toml (not signed off: every row that failed
 is on the pending list, `signoff/pending`: the residual offset and its 45 % case at slow_cold, where one
-mismatch sample of 30 reads −5.98 pA, and the project's CFIA gain row at slow_cold and fast_hot) and
-**SIGNOFF PASS** on signoff/cfia.toml. Only SIGNOFF PASS is signed off. CI took 1768 s (29.5 minutes),
-within its aim of 30; the run before it, of the same benches (commit 4eb8431, the same figures), took
-2121 s ("CI time").
+mismatch sample of 30 reads −5.63 pA, and the project's CFIA gain row at slow_cold and fast_hot) and
+**SIGNOFF PASS** on signoff/cfia.toml. Only SIGNOFF PASS is signed off. CI took 1849 s (30.8 minutes),
+just over its aim of 30 ("CI time": the runs before it took 1768 and 2121 s).
 
 Planted faults (signoff's faults check, each on a patched copy in the same run): R_f with a segment left
 out (hsrf bench, rf_value_tt), the drawn CFIA's gate pair swapped (signoff/cfia.toml, caught by LVS),
@@ -118,7 +122,9 @@ design reviews its failing case, severity, fix and the run that covers it.
 
 Hold RST_N low until the supply is final, with CLK_CHOP running; release it then. PH first toggles at
 the 3rd rising CLK_CHOP edge after the release, and VALID rises at the 66th (326 µs at 200 kHz); the
-reading has settled before it at every corner after a 10 µs or a 1 ms supply ramp (power-up rows).
+reading has settled before it at every corner after a 10 µs or a 1 ms supply ramp (power-up rows), and
+reads 10 nA drawn from or pushed into IN throughout the sequence within 0.54 % of full scale 320–340 µs
+after the release (rows sat_powerup_*, CLK_CHOP held, also at ff, 1.62 V, 85 °C).
 RST_N high from the start is outside the datasheet's sequence (reported, not supported).
 
 ## Set-up

@@ -8,39 +8,40 @@ faults), the two side by side. CI aims at 30 minutes on 8 cores; its hard limit 
 
 ## The closing run
 
-CI run of commit 0a584c2 (`.ci/run` on a clean clone with an empty HOME, 23 December 2026, 8 cores):
-**1768 s (29.5 minutes)** from the script's start to its end, within the aim of 30 minutes, with no
-margin to speak of. signoff/cfia.toml took about 2.5 minutes beside the other configuration (its spec
-check 92 s); signoff/clamp.toml's spec check took 1573 s and its faults check 163 s after it (the R_d
-fault's build and three model runs most of it). Verdicts: SIGNOFF PASS for cfia, SIGNOFF OPEN for clamp
-(every row that failed is on the pending list).
+CI run of commit 2c09dfe (`.ci/run` on a clean clone with an empty HOME, 23 December 2026, 8 cores):
+**1849 s (30.8 minutes)** for the README's test command (1857 s for the whole script with its installs),
+49 s over the aim of 30 minutes. signoff/cfia.toml took about 2.5 minutes beside the other configuration;
+signoff/clamp.toml's spec check took 1646 s and its faults check 176 s after it. Verdicts: SIGNOFF PASS
+for cfia, SIGNOFF OPEN for clamp (every row that failed is on the pending list).
 
-The run before it, of commit 4eb8431 (the same benches and circuits; the later commits changed documents
-and the pending list's text only, and every figure came out the same), took **2121 s (35.4 minutes)**:
-its spec check 1944 s, the same decks up to 1.4 times as long a run (interface 7,913 against 6,574
-core-seconds, offset 1,978 against 1,604, clamp 722 against 509). The run of commit c6a9201 before that
-was slowed by other runs beside it. On this machine CI's time varies by about a fifth between runs of
-the same code, so 30 minutes is met in one run and missed in another.
+Against the run of commit 0a584c2 (1768 s), this run added the benches overload and powerup_in (16 runs,
+401 core-seconds, about 50 s of 8 cores) and vmid's new output stage; the decks that both runs share took
+0.87 to 1.09 times as long here (clamp 441 against 509 core-seconds, offset 1,750 against 1,604, interface
+6,714 against 6,574). On this machine CI's time varies by about a fifth between runs of the same code (the
+run of commit 4eb8431 took 2121 s with the same benches as 0a584c2): 30 minutes is met in some runs and
+missed in others, and this run missed it by 49 s.
 
 ## Budget and measured core-seconds by bench
 
 The budget was set before the work on the views, from about 5 s of CPU a chopper period for the analog
 core and 20 for the whole channel, at the three corners with trtol=1. Measured: the closing CI run's
-signoff/clamp.toml (commit 0a584c2), each run's deck written to its log closed (for a command bench, its folder's first
+signoff/clamp.toml (commit 2c09dfe), each run's deck written to its log closed (for a command bench, its folder's first
 to last file written), summed over its runs; runs were eight or more at once on 8 cores, so a figure is
 wall time per run and slightly above its CPU time.
 
 | bench | view | runs | budget (core-s) | measured (core-s) |
 |---|---|---|---|---|
-| offset | core | 90 | 3200 | 1604 |
-| step | core | 30 | 2700 | 1105 |
-| inl | core | 6 | 1650 | 933 |
-| interface | chop_ctrl, chopdrv, switches | 90 | 1000 | 6574 |
-| clamp | channel | 3 | 750 | 509 |
-| model | core and blocks | 3 | 600 | 181 |
-| cfia, powerup, stepmem, ocslope | | 16 | 1500 | 1078 |
-| the rest (ac, chopdrv, flow, hs, hsrf, logic, noise, power, stab, startup, vmid) | | 27 | 700 | 354 |
-| in all | | 265 | 11,900 | 12337 |
+| offset | core | 90 | 3200 | 1750 |
+| step | core | 30 | 2700 | 1190 |
+| inl | core | 6 | 1650 | 834 |
+| interface | chop_ctrl, chopdrv, switches | 90 | 1000 | 6714 |
+| clamp | channel | 3 | 750 | 441 |
+| model | core and blocks | 3 | 600 | 196 |
+| cfia, powerup, stepmem, ocslope | | 16 | 1500 | 1010 |
+| overload (choppers held) | core | 8 | 400 | 164 |
+| powerup_in (CLK_CHOP held) | channel | 8 | 400 | 237 |
+| the rest (ac, chopdrv, flow, hs, hsrf, logic, noise, power, stab, startup, vmid) | | 27 | 700 | 382 |
+| in all | | 281 | 12,700 | 12,918 |
 
 ## Seconds per chopper period
 
@@ -56,6 +57,18 @@ simulates, the deck's reading of the kit and its operating points included.
 | clamp (2 levels x 6.2 periods) | channel | 12.4 | 118 | 9.5 |
 | power (6.2 periods) | channel | 6.2 | 78 | 12.6 |
 | interface (the 185 us sequence: 18.5 periods, device bypass) | chop_ctrl and chopdrv, switches as load | 18.5 | 68 | 3.7 |
+
+The two decks of the rows sat_* hold the choppers; the same decks chopping were run once each at fast_hot
+for the design notes ("The channel stuck after a saturating outward current"). Their times, at fast_hot,
+eight runs at once (`signoff sim signoff/clamp.toml overload powerup_in --corner fast_hot`, and the chopped
+scratch copies by `signoff sim` of a scratch configuration, four runs at once):
+
+| deck | view | periods a run | s a run | s a period |
+|---|---|---|---|---|
+| overload, choppers held (1.42 ms and 170 us) | core | 159 | 20 | 0.13 |
+| overload, chopping | core | 159 | 334–348 | 2.1–2.2 |
+| powerup_in, CLK_CHOP held (360 us) | channel | 36 | 20 | 0.56 |
+| powerup_in, CLK_CHOP running (390 us) | channel | 39 | 538–560 | 13.8–14.4 |
 
 The analog core runs a period in about a fifth of the whole channel's time: chop_ctrl's 592 transistors
 switch at every CLK_CHOP edge. Before this work the offset, step and inl decks ran the whole channel with

@@ -4,7 +4,7 @@ Status: the CFIA is drawn (DRC clean, LVS matched) and simulated as the project'
 drawing (Magic, capacitance only, parallel fingers as one instance of m = mult = N); chop_ctrl is
 synthesised to the kit's hd cells and simulated as their transistors; every other block is a
 transistor-level schematic with junction areas. Figures are ngspice on the kit's models from the CI run of
-commit 0a584c2 (`.ci/run`, 23 December 2026) unless a line names another run; each row names its view:
+commit 2c09dfe (`.ci/run`, 23 December 2026) unless a line names another run; each row names its view:
 **core** is the analog core with PH driven from a bench source through 2 kΩ (no logic), **channel** the
 whole channel with chop_ctrl's transistors; rows marked *model* are the real-number model
 (model/clamp_model.sv) with parameters from the model bench's block runs at the same corner.
@@ -31,7 +31,7 @@ instrumentation amplifier with a gain of 2 reads HS − V_clamp, so that
 | TEST_B | digital in | with TEST high: 0 holds phase A, 1 holds phase B. Set it at least one CLK_CHOP period before TEST rises and hold it until TEST has fallen |
 | OUT | analog out | the reading, drives 10 pF |
 | VALID | digital out | high once PH has run 32 whole periods since RST_N rose or chopping restarted: at the 66th rising CLK_CHOP edge after RST_N rises (logic bench, RTL and gate netlist; 326.0 µs after the release in a transistor run of chop_ctrl at tt before its clock buffer, its first edge 1 µs after the release); low while RST_N is low, and from the 3rd edge after CHOP_EN falls or TEST rises. Drives 1 pF in the benches |
-| VMID | analog out | the reading's reference, VDD/2 buffered; read OUT against it |
+| VMID | analog out | the reading's reference, VDD/2 buffered; read OUT against it. It sources 6.25 µA in all (3–4 µA of them to the CFIA's divider) and sinks without a standing current: within 1 % of VDD/2 with 50 µA pushed in (vmid_sink row), as while the headstage holds OUT at VDD and CH2's off switches leak into it |
 | VDD, VSS | supply | 1.62–1.98 V |
 
 ## Operating conditions
@@ -44,7 +44,7 @@ ranges" (run on Magic's flat extraction of the CFIA, before the merged netlist; 
 
 ## Electrical characteristics
 
-CI run of commit 0a584c2 (`signoff run signoff/clamp.toml`; the CFIA merged-extracted). 3 sigma: about the
+CI run of commit 2c09dfe (`signoff run signoff/clamp.toml`; the CFIA merged-extracted). 3 sigma: about the
 mean of 30 fixed-seed mismatch samples.
 
 | parameter | condition | view | tt | slow_cold | fast_hot | limit |
@@ -56,22 +56,28 @@ mean of 30 fixed-seed mismatch samples.
 | input noise, 1 Hz–10 kHz | 20 pF, chopped .noise estimate, PH held | core | 3.86 pA | 3.32 pA | 4.90 pA | ≤ 5 pA |
 | .noise transfer IN → OUT − VMID | at .noise's own operating point, 10 Hz | core | 24.85 MΩ | 30.80 MΩ | 18.40 MΩ | 17.5–32.5 MΩ (project row) |
 | input noise with the cell | 4 MΩ, 150 pF ∥ 15 MΩ | core | 7.40 pA | 6.87 pA | 8.46 pA | reported |
-| residual offset | 3 sigma, 30 samples | core | −3.57 … 2.36 pA | −4.22 … 3.71 pA | −3.55 … 0.67 pA | ±4 pA |
-| residual offset, 45 % clock | 3 sigma, 30 samples, PH's B halves 1 ns longer | core | −3.61 … 2.38 pA | −4.26 … 3.73 pA | −3.58 … 0.68 pA | ±4 pA |
+| residual offset | 3 sigma, 30 samples | core | −3.50 … 2.32 pA | −4.08 … 3.57 pA | −3.50 … 0.66 pA | ±4 pA (missed at slow_cold, pending) |
+| residual offset, 45 % clock | 3 sigma, 30 samples, PH's B halves 1 ns longer | core | −3.54 … 2.34 pA | −4.12 … 3.59 pA | −3.53 … 0.67 pA | ±4 pA (missed at slow_cold, pending) |
 | PA's duty over the offset window | every sample, 50 % / 45 % | core | 0.4996–0.4996 / 0.4995–0.4996 | 0.4994–0.4994 / 0.4993–0.4994 | 0.4997–0.4997 / 0.4996–0.4996 | 0.49–0.51 (project rows) |
 | headstage offset | 3 sigma, 30 samples | core | −0.79 … 0.86 mV | −0.74 … 0.81 mV | −0.89 … 0.94 mV | reported |
-| OUT − VMID ripple, peak to peak | unfiltered, 30 samples: lowest, mean, highest | core | 12.9, 25.0, 52.5 mV | 4.9, 17.7, 46.7 mV | 29.3, 41.0, 66.3 mV | reported (see Using it) |
-| clamp-step shift | 160 mV, no cell, worst of 10 samples | core | 0.39 pA | 0.62 pA | 0.50 pA | ≤ 5 pA |
-| step memory | the clamp-step reading's part still decaying with the tail filter, choppers held | core | 0.085 pA | 0.106 pA | 0.093 pA | ≤ 1 pA (project row) |
-| supply power | idle, chopping | channel | 0.869 mW | – | – | ≤ 1.3 mW at tt |
+| OUT − VMID ripple, peak to peak | unfiltered, 30 samples: lowest, mean, highest | core | 12.6, 24.8, 51.3 mV | 4.6, 17.6, 45.1 mV | 29.0, 40.6, 65.4 mV | reported (see Using it) |
+| clamp-step shift | 160 mV, no cell, worst of 10 samples | core | 0.39 pA | 0.63 pA | 0.50 pA | ≤ 5 pA |
+| step memory | the clamp-step reading's part still decaying with the tail filter, choppers held | core | 0.085 pA | 0.105 pA | 0.093 pA | ≤ 1 pA (project row) |
+| supply power | idle, chopping | channel | 0.871 mW | – | – | ≤ 1.3 mW at tt |
 | headstage phase margin | 20 pF electrode | core | 68.8° | 74.4° | 58.0° | ≥ 55° |
 | CFIA loop phase margin | 10 pF | core | 88.0° | 88.7° | 87.0° | ≥ 55° |
 | CFIA gain, choppers running | cfia bench, V_clamp 0.42 / 0.58 V | extracted CFIA | 1.9953 / 2.0045 | 1.9989 / 2.0102 | 1.9909 / 2.0016 | 2 ± 1 % (the specification's cfia_gain); 2 ± 0.3 % budget, missed at slow_cold and fast_hot |
 | bias reference | – | schematic | 4.99 µA | 4.28 µA | 6.03 µA | 5 µA ± 30 % |
 | start-up | ramps of 10 µs, 1 ms, and one pausing at 1.0 V | schematic | 0.00 µs | 0.64 µs | 0.00 µs | ≤ 50 µs |
-| power-up to a settled reading | RST_N released 10 µs after a 10 µs ramp | channel | 124 µs | 191 µs | 82 µs | ≤ 320 µs (project row) |
-| power-up to a settled reading | RST_N released 10 µs after a 1 ms ramp | channel | 21 µs | 66 µs | 10 µs | ≤ 320 µs (project row) |
-| VMID error | CH2 divider and ±1 µA | schematic | 0.068 % | 0.066 % | 0.089 % | ±1 % |
+| power-up to a settled reading | RST_N released 10 µs after a 10 µs ramp | channel | 126 µs | 192 µs | 82 µs | ≤ 320 µs (project row) |
+| power-up to a settled reading | RST_N released 10 µs after a 1 ms ramp | channel | 19 µs | 66 µs | 12 µs | ≤ 320 µs (project row) |
+| reading after saturation, a current still flowing: error, outward / inward | the model cell's 160 mV clamp step with 10 nA of membrane current, read 0.90 and 1.38 ms after it; choppers held | core | −0.20 / +0.50 % | +0.25 / +0.31 % | −0.34 / +0.81 % | ±2 % of 20 nA (project rows) |
+| reading after an input overload, outward / inward | 10 nA, 100 nA for 20 µs, 10 nA; read 110–130 µs after it; choppers held | core | −0.33 / +0.32 % | −0.26 / +0.21 % | −0.40 / +0.38 % | ±2 % of 20 nA (project rows) |
+| reading after power-up with 10 nA at IN, outward / inward | the 10 µs sequence above, read 320–340 µs after RST_N's release; CLK_CHOP held | channel | −0.33 / +0.32 % | −0.11 / +0.08 % | −0.51 / +0.54 % | ±2 % of 20 nA (project rows) |
+| the same three at ff, 1.62 V, 85 °C | step, overload, power-up, outward / inward | core, core, channel | – | – | −0.14 / +0.40, −0.25 / +0.19, −0.37 / +0.35 % | ±2 % of 20 nA (project rows) |
+| VMID in those read windows | every case above | as above | −0.026 % | −0.034 % | −0.016 % (−0.005 % at 1.62 V) | ±1 % (project rows) |
+| VMID error | CH2 divider and ±1 µA | schematic | 0.075 % | 0.072 % | 0.081 % | ±1 % |
+| VMID error, sinking | CH2 divider and 50 µA pushed in | schematic | 0.47 % | 0.52 % | 0.47 % | ±1 % (project row) |
 | chopper phases | dead time / overlap (PA/PB, QA/QB), CFIA as load | extracted CFIA | 4.1 / 4.2 ns | 6.2 / 6.2 ns | 3.1 / 3.2 ns | 2–8 ns |
 | phase sequence | PH against the RTL's edges through reset, start, 45 % duty, stop, hold A, hold B, restart; PA and PB never high together, QA and QB never low together; 30 samples | channel's logic and chopdrv, switches as load | 0 errors | 0 errors | 0 errors | 0 (project row) |
 | PH's first toggle after RST_N's release | 30 samples | same | 10.9978–10.9983 µs | 10.9984–10.9991 µs | 10.9976–10.9980 µs | 10.99–11.01 µs (project row) |
@@ -96,7 +102,7 @@ measure/chopped_noise.py, the noise bench's post.log of the same run; core, PH h
 | bias | 0.14 | 0.11 | 0.26 |
 | bench (the electrode's source and bath) | 0.14 | 0.13 | 0.15 |
 | outbuf | 0.02 | 0.02 | 0.02 |
-| vmid | 0.02 | 0.02 | 0.02 |
+| vmid | 0.06 | 0.06 | 0.07 |
 | chopdrv | < 0.001 | < 0.001 | < 0.001 |
 | all, root sum of squares | 3.86 | 3.32 | 4.90 |
 
@@ -110,7 +116,7 @@ extraction passed; chopped gain 2.0000 / 2.0102 / 1.9909 (tt / slow_cold / fast_
 
 ## Curves
 
-All at tt from `make plots` (23 December 2026, commit 0a584c2: the ac, noise, inl and model benches, and
+All at tt from `make plots` (23 December 2026, commit 2c09dfe: the ac, noise, inl and model benches, and
 the step and offset benches with no mismatch, each at tt; then doc/plots.py), on the analog core with PH
 from a bench source, the CFIA as its merged extraction and every other block on its schematic; the
 spectrum is the model's.
@@ -136,11 +142,12 @@ The drawn CFIA is pictured above (The drawn CFIA).
   phase A, VALID is low, and the headstage's tail filter stays bypassed (FEN low) so that the tail follows
   the bias. Release RST_N once the supply is final: the bias block's ready timer then releases the filter,
   PH first toggles at the 3rd rising CLK_CHOP edge, and VALID rises at the 66th (326 µs after the
-  release). The reading settles within 124 / 191 / 82 µs of the release after a 10 µs ramp and within
-  21 / 66 / 10 µs after a 1 ms ramp (powerup bench, channel, tt / slow_cold / fast_hot), both before
-  VALID. Outside this sequence, with RST_N high from the start and a 1 ms ramp, the bias block's ready
+  release). The reading settles within 126 / 192 / 82 µs of the release after a 10 µs ramp and within
+  19 / 66 / 12 µs after a 1 ms ramp (powerup bench, channel, tt / slow_cold / fast_hot), both before
+  VALID. With 10 nA drawn from or pushed into IN throughout, the reading is within 0.54 % of full scale
+  320–340 µs after the release at every corner (powerup_in bench, CLK_CHOP held). Outside this sequence, with RST_N high from the start and a 1 ms ramp, the bias block's ready
   timer starts with its core and not with a supply-good condition: the reading is then still
-  35960 / 1363 / −30216 pA from its final value 320 µs after the supply is final (powerup bench, powerup_outside,
+  35955 / 1362 / −30226 pA from its final value 320 µs after the supply is final (powerup bench, powerup_outside,
   reported), and
   VALID may rise before it has settled; a chop_ctrl register that no reset has reached powers up in
   either state. That use is not supported.
@@ -152,7 +159,7 @@ The drawn CFIA is pictured above (The drawn CFIA).
   the offset read with the pipette in the bath: the residual is then the chopped path's own (residual
   offset row). The headstage offset is −0.79 … 0.86 mV at 3 sigma (tt).
 - **The filter ahead of an ADC (the design review, RV-5).** Read OUT against VMID. OUT carries the
-  chopper's ripple at 100 kHz and its harmonics: 5–66 mV peak to peak over the sign-off corners
+  chopper's ripple at 100 kHz and its harmonics: 5–65 mV peak to peak over the sign-off corners
   and 30 mismatch samples (table), mostly the CFIA's chopped input offset as a square wave, plus at each swap a
   dip of a few mV that recovers within tens of ns and a smaller step from CH2's channel charge (the
   model's rip_dip_v and rip_step_v; "The real-number model"). Its mean over a whole chopper period is the
@@ -161,7 +168,7 @@ The drawn CFIA is pictured above (The drawn CFIA).
     locked to CLK_CHOP, 10 µs each or a multiple), or
   - put a low-pass of at least fourth order with its corner at 20 kHz ahead of the ADC: by calculation
     from the ripple row, a fourth-order Butterworth there passes 10 kHz within 0.02 dB and takes the
-    100 kHz fundamental down by 56 dB, 66 mV peak to peak to about 0.1 mV (a 16-bit ADC over ±0.5 V
+    100 kHz fundamental down by 56 dB, 65 mV peak to peak to about 0.1 mV (a 16-bit ADC over ±0.5 V
     has 15 µV steps: sixth order, 84 dB, for under one step); its harmonics fall faster.
   An ADC that samples OUT with neither aliases the ripple into the band; sampling at 100 kHz in step
   with the choppers turns it into an offset of up to half its peak to peak.
@@ -169,5 +176,8 @@ The drawn CFIA is pictured above (The drawn CFIA).
   rises, clear it after TEST falls). The held gain is 1.9876 in phase A at tt (cfia bench gain_held)
   against 2.0000 chopped: a test mode reads the unchopped path, its offset and its 1/f noise.
 - The clamp step saturates the headstage for tens of microseconds while the electrode charges through
-  R_f; the reading recovers without latching (step bench).
+  R_f; the reading recovers without latching (step bench), and so it does when an outward or inward
+  current still flows once the headstage has left saturation, after a clamp step with a membrane current,
+  an input overload or power-up with a current at IN (overload and powerup_in benches, choppers held; the
+  same cases chopped at fast_hot read within 0.30 % of 20 nA, design notes).
 - Series-resistance and capacitance compensation are not part of this channel.

@@ -1513,3 +1513,8 @@ the residual offset's 3 sigma band at slow_cold moved from −4.22 … 3.71 to �
 at tt to −3.50 … 2.32 and at fast_hot to −3.50 … 0.66 pA; noise 3.86 / 3.32 / 4.90 pA unchanged; power
 0.8705 mW.
 
+The closing CI run (commit 2c09dfe, `.ci/run` on a clean clone) gave the same figures for every sat_*
+row and every vmid row as the runs above, and the residual offset's bands above. The model's parameters
+come from the hs_rf, hs_opamp and cfia benches, which hold no vmid; its figures (SFDR 82.6 / 67.3 /
+59.4 dB, agreement 0.015 / 0.070 / 0.015 %) did not move. The drawn CFIA, its DRC, LVS and merged
+extraction are unchanged.
