@@ -84,7 +84,6 @@ echo "step_vmid_pct = $&step_vmid_pct"
 * ---- case 2: the input overload, no cell, V_clamp at 0.5 V
 alterparam cs=2
 reset
-op
 tran 0.5u 170u
 let err = v(out) - v(vmid) - 2*$rfv*i(vii)
 let vme = 100*(v(vmid)/(v(vdd)/2) - 1)

@@ -31,7 +31,7 @@ instrumentation amplifier with a gain of 2 reads HS − V_clamp, so that
 | TEST_B | digital in | with TEST high: 0 holds phase A, 1 holds phase B. Set it at least one CLK_CHOP period before TEST rises and hold it until TEST has fallen |
 | OUT | analog out | the reading, drives 10 pF |
 | VALID | digital out | high once PH has run 32 whole periods since RST_N rose or chopping restarted: at the 66th rising CLK_CHOP edge after RST_N rises (logic bench, RTL and gate netlist; 326.0 µs after the release in a transistor run of chop_ctrl at tt before its clock buffer, its first edge 1 µs after the release); low while RST_N is low, and from the 3rd edge after CHOP_EN falls or TEST rises. Drives 1 pF in the benches |
-| VMID | analog out | the reading's reference, VDD/2 buffered; read OUT against it. It sources 6.25 µA in all (3–4 µA of them to the CFIA's divider) and sinks without a standing current: within 1 % of VDD/2 with 50 µA pushed in (vmid_sink row), as while the headstage holds OUT at VDD and CH2's off switches leak into it |
+| VMID | analog out | the reading's reference, VDD/2 buffered; read OUT against it. It sources 4.7–6.2 µA in all (3–4 µA of them to the CFIA's divider) and sinks without a standing current: within 1 % of VDD/2 with 50 µA pushed in (vmid_sink row), as while the headstage holds OUT at VDD and CH2's off switches leak into it |
 | VDD, VSS | supply | 1.62–1.98 V |
 
 ## Operating conditions

@@ -1479,11 +1479,13 @@ the leak is a DC current that the exported reference must be able to take.
 
 **Fix (first attempt, taken): vmid's output stage sinks without a standing current.** The follower is now
 a PMOS-lvt input pair with an NMOS mirror load and an NMOS common-source output MN (3 units of the mirror's
-2/2) against a PMOS source MP of 6.25 µA: MP sources the divider's 3–4 µA and 1 µA drawn, and MN's gate
+2/2) against a PMOS source MP of 5.3 / 4.7 / 6.2 µA (tt / slow_cold / fast_hot): MP sources the divider's 3–4 µA and 1 µA drawn, and MN's gate
 rises with the loop's error, so it sinks what the loop asks: with the divider and 100 µA pushed in, VMID
 stays within 0.76 / 0.81 / 0.89 % of VDD/2 at tt / slow_cold / fast_hot (scratch dc sweep of the vmid
-bench's deck), and it passes 1 % at about 130 / 130 / 105 µA. The bias takes a quarter of IB
-into a PMOS diode for the tail and MP. Rows held (`signoff sim signoff/clamp.toml vmid`, schematic, tt /
+bench's deck), and it passes 1 % at about 130 / 130 / 105 µA. The bias takes a quarter of IB by width
+into a PMOS diode for the tail and MP; the narrow copy runs 1.07 / 0.94 / 1.24 µA, not 1.25. The loop's
+unity gain is at 0.34–0.42 MHz with 57–59 dB at 10 Hz; the tail keeps 0.14 V at slow_cold against its
+V_dsat of 0.085 V (scratch .op of the vmid bench's deck). Rows held (`signoff sim signoff/clamp.toml vmid`, schematic, tt /
 slow_cold / fast_hot): vmid_accuracy 0.075 / 0.072 / 0.081 % (0.068 / 0.066 / 0.089 before), vmid_phase_margin
 71.4 / 73.0 / 69.0° (69.6 / 72.0 / 67.4), vmid_supply 16.5 / 14.7 / 18.7 µA against 20 (15.6 / 14.2 /
 17.2). A new row, vmid_sink, holds VMID with the divider and 50 µA pushed in: +0.47 / +0.52 / +0.47 %
@@ -1518,3 +1520,11 @@ row and every vmid row as the runs above, and the residual offset's bands above.
 come from the hs_rf, hs_opamp and cfia benches, which hold no vmid; its figures (SFDR 82.6 / 67.3 /
 59.4 dB, agreement 0.015 / 0.070 / 0.015 %) did not move. The drawn CFIA, its DRC, LVS and merged
 extraction are unchanged.
+
+Review of the change, afterwards: the m-fold units of the new vmid (tail, MN, MP) carried m without mult,
+which draws √m too much mismatch for each (the kit notes); they now carry mult = m, as every drawn device
+of the CFIA does. Without mismatch the vmid bench gives the same figures to five digits. The comments'
+currents and gm were the design's round numbers (1.25 µA units, gm 35 µS, V_SD 0.2 V at slow_cold); they
+now give the operating point measured above. The overload deck's second case ran an `op` that its
+transient repeats; it was dropped.
+
