@@ -21,6 +21,11 @@ Against the run of commit 0a584c2 (1768 s), this run added the benches overload 
 run of commit 4eb8431 took 2121 s with the same benches as 0a584c2): 30 minutes is met in some runs and
 missed in others, and this run missed it by 49 s.
 
+A further run after the review, of commit 9d478e0 (vmid's m-fold units with mult = m, its comments, the
+overload deck without a repeated operating point), took 1821 s (30.4 minutes) with the same verdicts; every
+figure that the documents quote is the same at their precision (the residual offset's band at slow_cold
+−4.0756 … 3.5667 pA against −4.0759 … 3.5668).
+
 ## Budget and measured core-seconds by bench
 
 The budget was set before the work on the views, from about 5 s of CPU a chopper period for the analog
